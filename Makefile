@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/morel_ladder.toml
 CORNER  ?= tt
 
-.PHONY: all build gmid capacitors sim unit signoff test clean slice
+.PHONY: all build gmid capacitors layout sim unit signoff test clean slice variant hd3-mismatch
 
 all: build
 
@@ -14,7 +14,7 @@ all: build
 # Build from source
 # ------------------------------------------------------------------------------
 
-build: gmid capacitors
+build: gmid capacitors layout
 
 gmid:
 	$(PYTHON) design/gmid.py --out build/gmid
@@ -22,7 +22,13 @@ gmid:
 # sign-off compares these with the committed circuits/capacitors.spice
 capacitors:
 	@mkdir -p build
-	$(PYTHON) design/coefficients.py --write build/capacitors.spice
+	$(PYTHON) design/coefficients.py --write build/capacitors.spice \
+	  --write-loads build/capacitor_loads.spice
+
+# drawn class-AB integrator, never committed
+layout:
+	@mkdir -p build/gds
+	$(PYTHON) layout/integ3.py --out build/gds/integ3.gds
 
 # ------------------------------------------------------------------------------
 # Simulation and sign-off
@@ -34,8 +40,10 @@ sim:
 unit:
 	$(PYTHON) -m pytest
 
+# the drawn integrator first, then the filter; both verdicts are printed
 signoff:
-	signoff run $(CONFIG)
+	status=0; signoff run signoff/integ3.toml || status=1; \
+	  signoff run $(CONFIG) || status=1; exit $$status
 
 test: build unit signoff
 
@@ -50,7 +58,23 @@ slice:
 	@mkdir -p build
 	printf '%s\n' 'include = "signoff/morel_ladder.limits.toml"' '[library]' \
 	  'cells = ["bias", "clkgen", "tgate", "ota_fc", "ota_ab", "cmfb_sc"]' \
-	  'schematic = "circuits/{cell}.spice"' '[[bench]]' 'name = "slice"' \
+	  'schematic = "circuits/{cell}.spice"' '[[cell]]' 'name = "integ3"' \
+	  'layout = "build/gds/integ3.gds"' \
+	  'schematic = ["circuits/integ3.spice", "circuits/capacitors.spice"]' \
+	  '[[bench]]' 'name = "slice"' \
 	  'deck = "benches/slice.sp"' > build/slice.toml
 	/usr/bin/time -f "slice $(CORNER): %e s wall, %U s user" \
 	  signoff sim build/slice.toml slice --corner $(CORNER) --samples 0
+
+# ------------------------------------------------------------------------------
+# Runs outside CI, recorded in doc/open_runs.rst
+# ------------------------------------------------------------------------------
+
+# make variant VARIANT=convergence_hd3 (or adc_early_tones, adc_late_hd3, ...)
+variant: build
+	bench=$$($(PYTHON) benches/variants.py $(VARIANT)) && \
+	  signoff sim build/variants/$(VARIANT)/run.toml $$bench --corner $(CORNER) --samples 0
+
+# hd3 over eight mismatch samples at a cold corner: make hd3-mismatch CORNER=ss_cold
+hd3-mismatch: build
+	signoff sim $(CONFIG) hd3 --corner $(CORNER) --samples 8

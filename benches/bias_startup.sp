@@ -10,7 +10,7 @@ vdd   vdd  0 pwl(0 0 10u {vdd})
 vss   vss  0 0
 iiref 0    iref pwl(0 0 10u {iref})
 
-xdut vdd vss iref vbn vbnc vbp vbpc vcm bias
+xdut vdd vss iref vbn vbnc vbp vbpc vcm vbcm bias
 
 * ------------------------------------------------------------------------------
 * Unit loads, one cascoded source of each type
@@ -27,7 +27,7 @@ xpload  psrc  vbp  vdd  vdd sg13_hv_pmos w=12u l=2u
 * ------------------------------------------------------------------------------
 vfixed  vfix 0     {vdd}
 iiref2  0    iref2 {iref}
-xfixed  vfix vss iref2 vbn2 vbnc2 vbp2 vbpc2 vcm2 bias
+xfixed  vfix vss iref2 vbn2 vbnc2 vbp2 vbpc2 vcm2 vbcm2 bias
 vnload2 vfix nload2 0
 xnload2c nload2 vbnc2 nsrc2 vss sg13_hv_nmos w=4u l=1u
 xnload2  nsrc2  vbn2  vss   vss sg13_hv_nmos w=4u l=2u

@@ -5,13 +5,16 @@ clock generator timing and supply current
 
 .csparam fclk={fclk}
 .param period={1/fclk}
-.param tstart=50n
+.param tstart=1.05u
 .csparam tstart={tstart}
 
 * ------------------------------------------------------------------------------
 * Supply, clock and device under test
 * ------------------------------------------------------------------------------
-vdd  vdd 0 {vdd}
+* The supply ramps from zero with the clock low, so the cross-coupled phase
+* cells settle into the state that the clock input sets and no operating point
+* is sought.
+vdd  vdd 0 pwl(0 0 1u {vdd})
 vss  vss 0 0
 vclk clksrc 0 pulse(0 {vdd} {tstart} 2n 2n {period/2-2n} {period})
 rclk clksrc clk 100
@@ -33,7 +36,7 @@ xc8  p2eb vss cparasitic c=500f
 .control
 set num_threads=1
 save v(vdd) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) i(vdd)
-tran 0.2n 6.3u
+tran 0.2n 7.3u 0 0.2n uic
 
 let half = vecmax(v(vdd))/2
 let period = 1/fclk

@@ -4,9 +4,9 @@ morel_ladder hd3: third harmonic at full swing
 * ==============================================================================
 
 .include circuits/capacitors.spice
+.include circuits/capacitor_loads.spice
 .include circuits/integ1.spice
 .include circuits/integ2.spice
-.include circuits/integ3.spice
 .include circuits/morel_ladder.spice
 .include benches/adc_load.spice
 
@@ -26,9 +26,9 @@ rsn tonen inn {rsrc}
 .control
 set num_threads=1
 
-save v(outp) v(outn) v(xdut.v2p) v(xdut.v2n)
-tran 10n 302u 198u 100n uic
-wrdata hd3.dat v(outp) v(outn)
-wrdata hd3_v2.dat v(xdut.v2p) v(xdut.v2n)
+save v(outp) v(outn) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm)
+tran 10n 302u 198u 20n uic
+wrdata hd3.dat v(outp) v(outn) v(xdut.vcm)
+wrdata hd3_v2.dat v(xdut.v2p) v(xdut.v2n) v(xdut.vcm)
 .endc
 .end

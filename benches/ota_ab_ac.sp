@@ -7,6 +7,7 @@ ota_ab loop gain in the integrator feedback network
 * that defines the floating summing nodes and an open circuit at crossover.
 
 .include circuits/capacitors.spice
+.include circuits/capacitor_loads.spice
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -18,7 +19,7 @@ vddb vddb 0 {vdd}
 * Bias generator
 * ------------------------------------------------------------------------------
 iiref 0 iref {iref}
-xbias vddb 0 iref vbn vbnc vbp vbpc vcm bias
+xbias vddb 0 iref vbn vbnc vbp vbpc vcm vbcm bias
 
 * ------------------------------------------------------------------------------
 * Device under test
@@ -38,8 +39,8 @@ iinjn 0 xn dc 0 ac 0
 * ------------------------------------------------------------------------------
 * CI3 with its plate parasitics, 2.5 pF at the summing node, 2 pF ADC plus
 * 1.5 pF of branches at the output
-xcip sump xp 0 ci3
-xcin sumn xn 0 ci3
+xcip sump xp 0 ci3_est
+xcin sumn xn 0 ci3_est
 lcip sump xp 1e6
 lcin sumn xn 1e6
 xcsp sump 0 cap_cmim w=40.6u l=40.6u
@@ -56,9 +57,9 @@ vp1  p1  0 0
 vp1b p1b 0 {vdd}
 vp2  p2  0 {vdd}
 vp2b p2b 0 0
-xcmfb vddb 0 xp xn cmc vcm vbn p1 p1b p2 p2b cmfb_sc
+xcmfb vddb 0 xp xn cmc vcm vbcm p1 p1b p2 p2b cmfb_sc
 bocm ocm 0 v=0.5*(v(xp)+v(xn))
-ecm  cmcs vbn ocm vcm 1
+ecm  cmcs vbcm ocm vcm 1
 lcm  cmc cmcs 1e6
 
 .control

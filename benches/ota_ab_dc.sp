@@ -18,7 +18,7 @@ vddb vddb 0 {vdd}
 * Bias generator
 * ------------------------------------------------------------------------------
 iiref 0 iref {iref}
-xbias vddb 0 iref vbn vbnc vbp vbpc vcm bias
+xbias vddb 0 iref vbn vbnc vbp vbpc vcm vbcm bias
 
 * ------------------------------------------------------------------------------
 * Device under test
@@ -40,9 +40,9 @@ einn inn vcm vidac 0 -0.5
 * ------------------------------------------------------------------------------
 * Common-mode servo
 * ------------------------------------------------------------------------------
-* cmc = vbn + vocm - vdd/2, the level and sign of the SC-CMFB
+* cmc = vbcm + vocm - vdd/2, the level and sign of the SC-CMFB
 bocm ocm 0 v=0.5*(v(outp)+v(outn))
-ecm  cmcs vbn ocm vcm 1
+ecm  cmcs vbcm ocm vcm 1
 vcmo cmc cmcs 0
 
 * bias guesses keep the operating point off the generator's zero-current state
@@ -56,7 +56,7 @@ op
 let iq = @n.xdut.xmopp.nsg13_hv_pmos[ids] + @n.xdut.xmopn.nsg13_hv_pmos[ids]
 let iq_ab_ua = abs(iq) * 1e6
 let idd_ab_ua = -i(vdda) * 1e6
-let cmc_offset_mv = (v(cmc) - v(vbn)) * 1e3
+let cmc_offset_mv = (v(cmc) - v(vbcm)) * 1e3
 let ocm_mv = (v(ocm) - v(vcm)) * 1e3
 print iq_ab_ua idd_ab_ua cmc_offset_mv ocm_mv
 

@@ -1,6 +1,6 @@
 ota_ab settling after the sampling-capacitor kick
 * ==============================================================================
-* ota_ab_settle.sp  class-AB integrator settling after a 2.75 pF kick
+* ota_ab_settle.sp  class-AB integrator settling after the p1 kick
 * ==============================================================================
 * The 1 GOhm pair on each side holds the summing node at vcm and the output
 * 0.5 V from it at DC. Its time constant is 11 ms, so it does not move the
@@ -8,6 +8,7 @@ ota_ab settling after the sampling-capacitor kick
 * the kick takes no charge from CI, and the error is read against that level.
 
 .include circuits/capacitors.spice
+.include circuits/capacitor_loads.spice
 
 .option method=gear
 
@@ -19,16 +20,14 @@ vddb  vddb 0 {vdd}
 vref  vref 0 {vdd/2}
 iiref 0 iref {iref}
 ciref iref 0 2p
-xbias vddb 0 iref vbn vbnc vbp vbpc vcm bias
+xbias vddb 0 iref vbn vbnc vbp vbpc vcm vbcm bias
 
 * ------------------------------------------------------------------------------
 * Integrator
 * ------------------------------------------------------------------------------
 xdut vdda 0 sumn sump outp outn cmc vbn vbnc vbp vbpc ota_ab
-xcip sump outp 0 ci3
-xcin sumn outn 0 ci3
-xcsp sump 0 cap_cmim w=40.6u l=40.6u
-xcsn sumn 0 cap_cmim w=40.6u l=40.6u
+xcip sump outp 0 ci3_est
+xcin sumn outn 0 ci3_est
 xwop outp 0 cparasitic c=50f
 xwon outn 0 cparasitic c=50f
 
@@ -48,22 +47,27 @@ vp1  p1  0 {vdd}
 vp1b p1b 0 0
 vp2  p2  0 0
 vp2b p2b 0 {vdd}
-xcmfb vddb 0 outp outn cmc vcm vbn p1 p1b p2 p2b cmfb_sc
+xcmfb vddb 0 outp outn cmc vcm vbcm p1 p1b p2 p2b cmfb_sc
 bocm ocm 0 v=0.5*(v(outp)+v(outn))
-ecm  cmcs vbn ocm vcm 1
+ecm  cmcs vbcm ocm vcm 1
 lcm  cmc cmcs 1e6
 
 * ------------------------------------------------------------------------------
-* Kick, 2.75 pF per side reset to mid-supply
+* Kick of p1, the ADC's 2 pF and the z^-1 damping half per side
 * ------------------------------------------------------------------------------
-* reset opens at 10 ns and the capacitors are switched on at 15 ns
+* Both hold mid-supply before p1: the ADC was reset and the damping half sat
+* between vcm and the summing node. In p1 the branches are parked at vcm, so
+* the summing node carries CI3 alone and the feedback factor is p1's. Reset
+* opens at 10 ns and the capacitors are switched on at 15 ns.
 vrst  rst  0 pulse({vdd} 0 10n 2n 2n 10u 20u)
 vrstb rstb 0 pulse(0 {vdd} 10n 2n 2n 10u 20u)
 vcon  con  0 pulse(0 {vdd} 15n 2n 2n 10u 20u)
 vconb conb 0 pulse({vdd} 0 15n 2n 2n 10u 20u)
 
-xkcp kp 0 cap_cmim w=42.8u l=42.8u
-xkcn kn 0 cap_cmim w=42.8u l=42.8u
+xkcp kp 0 cap_cmim w=36.45u l=36.45u   $ 2.0 pF, the ADC
+xkcn kn 0 cap_cmim w=36.45u l=36.45u
+xkdp vref kp 0 cd3_est
+xkdn vref kn 0 cd3_est
 xkrp kp vref rst rstb vddb 0 tgate
 xkrn kn vref rst rstb vddb 0 tgate
 xksp outp kp con conb vddb 0 tgate

@@ -9,7 +9,7 @@ vdd   vdd  0 {vdd}
 vss   vss  0 0
 iiref 0    iref {iref}
 
-xbias vdd vss iref vbn vbnc vbp vbpc vcm bias
+xbias vdd vss iref vbn vbnc vbp vbpc vcm vbcm bias
 
 * ------------------------------------------------------------------------------
 * OTA and switched-capacitor CMFB, clocks held in one phase
@@ -20,7 +20,7 @@ vp2   p2   0 0
 vp2b  p2b  0 {vdd}
 
 xota  vdd vss gp gn outp outn cmcg vbn vbnc vbp vbpc ota_fc
-xcmfb vdd vss outp outn cmcs vcm vbn p1 p1b p2 p2b cmfb_sc
+xcmfb vdd vss outp outn cmcs vcm vbcm p1 p1b p2 p2b cmfb_sc
 
 * ------------------------------------------------------------------------------
 * Feedback network, beta = 8 / (8 + 2 + parasitics), 3 pF load per side
@@ -38,14 +38,14 @@ xcln  outn vss  cap_cmim   w=44.6u l=44.6u
 * DC paths, shorts at DC and open from 1 Hz up
 * ------------------------------------------------------------------------------
 * The summing nodes and cmc float at DC. lfp and lfn close the differential
-* loop at DC. lcm ties cmc to the settled CMFB voltage, cmc = vbn plus the
+* loop at DC. lcm ties cmc to the settled CMFB voltage, cmc = vbcm plus the
 * output common-mode error, made by lsense and ebattery. The sense path must
 * have no DC resistance, because the switch leakage at 125 C flows through it.
 lfp      outp sn   1e12
 lfn      outn sp   1e12
 lsensep  outp cms  1e12
 lsensen  outn cms  1e12
-ebattery cmpin cms vbn vcm 1
+ebattery cmpin cms vbcm vcm 1
 lcm      cmpin cmcs 1e12
 
 * ------------------------------------------------------------------------------

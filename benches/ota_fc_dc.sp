@@ -7,7 +7,7 @@ vdd   vdd  0 {vdd}
 vss   vss  0 0
 iiref 0    iref {iref}
 
-xbias vdd vss iref vbn vbnc vbp vbpc vcm bias
+xbias vdd vss iref vbn vbnc vbp vbpc vcm vbcm bias
 
 * ------------------------------------------------------------------------------
 * Gain copy, output held by a DC loop, open from 1 Hz up
@@ -15,7 +15,7 @@ xbias vdd vss iref vbn vbnc vbp vbpc vcm bias
 * lfbp and lfbn close the differential loop at DC only, so vsetp - vsetn sets
 * the differential output and the gain is read open loop at 10 Hz. rsensep,
 * rsensen and ebattery stand for the settled switched-capacitor CMFB, which
-* makes cmc = vbn + (output common mode - vcm).
+* makes cmc = vbcm + (output common mode - vcm).
 vddg     vdd   vddg  0
 xgain    vddg vss inpg inng outpg outng cmcg vbn vbnc vbp vbpc ota_fc
 lfbp     outpg setp  1e12
@@ -29,7 +29,7 @@ cdrvp    drvp  inpg  1u
 cdrvn    drvn  inng  1u
 rsensep  outpg cmsg  1e10
 rsensen  outng cmsg  1e10
-ebattery cmcg  cmsg  vbn vcm 1
+ebattery cmcg  cmsg  vbcm vcm 1
 
 * ------------------------------------------------------------------------------
 * Polarity copy, differential loop closed, cmc driven about the gain copy's

@@ -4,9 +4,9 @@ morel_ladder slice: 20 clock periods for timing
 * ==============================================================================
 
 .include circuits/capacitors.spice
+.include circuits/capacitor_loads.spice
 .include circuits/integ1.spice
 .include circuits/integ2.spice
-.include circuits/integ3.spice
 .include circuits/morel_ladder.spice
 .include benches/adc_load.spice
 
@@ -29,7 +29,8 @@ rsn tonen inn {rsrc}
 set num_threads=1
 
 save v(outp) v(outn)
-tran 10n 31.25u 0 100n uic
+tran 10n 31.25u 0 20n uic
 meas tran slice_outp find v(outp) at=31u
+rusage all
 .endc
 .end

@@ -4,9 +4,9 @@ morel_ladder startup: settling after power-up
 * ==============================================================================
 
 .include circuits/capacitors.spice
+.include circuits/capacitor_loads.spice
 .include circuits/integ1.spice
 .include circuits/integ2.spice
-.include circuits/integ3.spice
 .include circuits/morel_ladder.spice
 .include benches/adc_load.spice
 
@@ -24,7 +24,7 @@ rsn srcn inn {rsrc}
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 10n 250u 0 100n uic
+tran 10n 250u 0 20n uic
 wrdata startup.dat v(outp) v(outn)
 .endc
 .end

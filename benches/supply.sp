@@ -4,9 +4,9 @@ morel_ladder supply: current clocked and idle
 * ==============================================================================
 
 .include circuits/capacitors.spice
+.include circuits/capacitor_loads.spice
 .include circuits/integ1.spice
 .include circuits/integ2.spice
-.include circuits/integ3.spice
 .include circuits/morel_ladder.spice
 .include benches/adc_load.spice
 
@@ -29,7 +29,7 @@ rsn srcn inn {rsrc}
 set num_threads=1
 
 save v(outp) v(outn) i(vsupply)
-tran 10n 150u 90u 100n uic
+tran 10n 150u 90u 20n uic
 
 * settling at both ends of the window
 let vcm = supply / 2

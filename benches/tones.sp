@@ -4,9 +4,9 @@ morel_ladder tones: gain at 5, 20 and 40 kHz
 * ==============================================================================
 
 .include circuits/capacitors.spice
+.include circuits/capacitor_loads.spice
 .include circuits/integ1.spice
 .include circuits/integ2.spice
-.include circuits/integ3.spice
 .include circuits/morel_ladder.spice
 .include benches/adc_load.spice
 
@@ -30,8 +30,8 @@ rsn tonen inn {rsrc}
 .control
 set num_threads=1
 
-save v(outp) v(outn)
-tran 10n 320u 120u 100n uic
-wrdata tones.dat v(outp) v(outn)
+save v(outp) v(outn) v(xdut.vcm)
+tran 10n 320u 120u 20n uic
+wrdata tones.dat v(outp) v(outn) v(xdut.vcm)
 .endc
 .end

@@ -2,7 +2,7 @@
 * bias.spice  cascode bias generator and mid-supply reference
 * ==============================================================================
 
-.subckt bias vdd vss iref vbn vbnc vbp vbpc vcm
+.subckt bias vdd vss iref vbn vbnc vbp vbpc vcm vbcm
 
 * ------------------------------------------------------------------------------
 * Reference input, 10 uA into two NMOS units
@@ -49,13 +49,21 @@ xnsense st   vbn  vss  vss sg13_hv_nmos w=1u  l=4u     $ W/L an eighth of the un
 xpstart vbnc st   vdd  vdd sg13_hv_pmos w=1u  l=1u     $ strong kick, off with st at vdd
 
 * ------------------------------------------------------------------------------
+* CMFB reference
+* ------------------------------------------------------------------------------
+* A copy of the vbn diode on its own 5 uA, so that the refresh charge of the
+* SC-CMFBs never reaches the gate line of the current sources.
+xpm     pm1  vbp  vdd  vdd sg13_hv_pmos w=12u l=2u     $ unit source, 5 uA
+xpmc    vbcm vbpc pm1  vdd sg13_hv_pmos w=12u l=1u     $ unit cascode
+xnm     vbcm vbcm vss  vss sg13_hv_nmos w=4u  l=2u     $ unit diode, vbn's density
+xcm     vbcm vss           cap_cmim     w=45u l=45u    $ 3 pF against six 0.25 pF refresh caps
+
+* ------------------------------------------------------------------------------
 * Mid-supply reference
 * ------------------------------------------------------------------------------
-xrcm1   vdd  cm1  vss      rhigh        w=1u  l=40u    $ 55 kOhm, four in series draw 15 uA
-xrcm2   cm1  vcm  vss      rhigh        w=1u  l=40u    $ 55 kOhm
-xrcm3   vcm  cm2  vss      rhigh        w=1u  l=40u    $ 55 kOhm
-xrcm4   cm2  vss  vss      rhigh        w=1u  l=40u    $ 55 kOhm
-xccm1   vdd  vcm           cap_cmim     w=45u l=45u    $ 3 pF, split so vcm follows vdd/2
-xccm2   vcm  vss           cap_cmim     w=45u l=45u    $ 3 pF, 330 ns with 55 kOhm
+xrcm1   vdd  vcm  vss      rhigh        w=1u  l=40u    $ 55 kOhm, two in series draw 30 uA
+xrcm3   vcm  vss  vss      rhigh        w=1u  l=40u    $ 55 kOhm
+xccm1   vdd  vcm           cap_cmim     w=80u l=80u    $ 9.6 pF, split so vcm follows vdd/2
+xccm2   vcm  vss           cap_cmim     w=80u l=80u    $ 9.6 pF, 530 ns with 27.5 kOhm
 
 .ends bias

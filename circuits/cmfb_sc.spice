@@ -3,23 +3,23 @@
 * ==============================================================================
 
 .subckt cmfb_sc vdd vss outp outn cmc vcm vbcm p1 p1b p2 p2b cs=0.5p cr=0.25p
+* Drawn inside integ3, so it holds no ideal estimates. An integrator that is not
+* drawn puts the estimates of its sense capacitors on cmc and on the outputs.
+* The refresh nodes rtp, rbp, rtn and rbn carry no estimate: their 2 to 5 fF
+* against cr move the settled output common mode by about 2% of cmc - vbcm,
+* which the OTAs hold within a few mV, and the settling per period by about 2%.
 
 * ------------------------------------------------------------------------------
-* Sense capacitors, bottom plates on the outputs
+* Sense capacitors, top plates on cmc, bottom plates on the outputs
 * ------------------------------------------------------------------------------
-xcsp    outp cmc  cap_cmim   w={sqrt(cs / 1.5e-3)} l={sqrt(cs / 1.5e-3)}  $ cs, ripple and load of ota_fc
-xcsn    outn cmc  cap_cmim   w={sqrt(cs / 1.5e-3)} l={sqrt(cs / 1.5e-3)}  $ cs
-xpcmc   cmc  vss  cparasitic c=4f                                         $ top plates and wire
+xcsp    cmc  outp cap_cmim   w={sqrt(cs / 1.5e-3)} l={sqrt(cs / 1.5e-3)}  $ cs, ripple and load of ota_fc
+xcsn    cmc  outn cap_cmim   w={sqrt(cs / 1.5e-3)} l={sqrt(cs / 1.5e-3)}  $ cs
 
 * ------------------------------------------------------------------------------
-* Refresh capacitors, charged to vcm - vbcm in p1, shared with cs in p2
+* Refresh capacitors, top plates on rtp and rtn, charged to vcm - vbcm in p1
 * ------------------------------------------------------------------------------
-xcrp    rbp  rtp  cap_cmim   w={sqrt(cr / 1.5e-3)} l={sqrt(cr / 1.5e-3)}  $ cr = cs/2, error 2/3 per period
-xcrn    rbn  rtn  cap_cmim   w={sqrt(cr / 1.5e-3)} l={sqrt(cr / 1.5e-3)}  $ cr
-xprbp   rbp  vss  cparasitic c={0.01 * cr + 2f}                           $ bottom plate and wire
-xprbn   rbn  vss  cparasitic c={0.01 * cr + 2f}                           $ bottom plate and wire
-xprtp   rtp  vss  cparasitic c=2f                                         $ top plate and wire
-xprtn   rtn  vss  cparasitic c=2f                                         $ top plate and wire
+xcrp    rtp  rbp  cap_cmim   w={sqrt(cr / 1.5e-3)} l={sqrt(cr / 1.5e-3)}  $ cr = cs/2, error 2/3 per period
+xcrn    rtn  rbn  cap_cmim   w={sqrt(cr / 1.5e-3)} l={sqrt(cr / 1.5e-3)}  $ cr
 
 * refresh, p1
 xs1bp   rbp  vcm  p1 p1b vdd vss tgate

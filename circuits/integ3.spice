@@ -2,16 +2,19 @@
 * integ3.spice  class-AB last integrator, damped
 * ==============================================================================
 * Samples V2 on p1 and transfers on p2, so V3 is held through p1, when the ADC
-* samples it. Damping is split as in integ1.
+* samples it. Damping is split as in integ1. The CMFB takes its reference from
+* vbcm. This is the drawn netlist, so it holds no estimated loads: the filter
+* simulates the extraction of layout/integ3.py, and the loops bench adds the
+* net loads of measure/integ3_loads.spice.
 
-.subckt integ3 vdd vss v2p v2n v3p v3n vcm vbn vbnc vbp vbpc
+.subckt integ3 vdd vss v2p v2n v3p v3n vcm vbcm vbn vbnc vbp vbpc
 + p1 p1b p1e p1eb p2 p2b p2e p2eb
 
 * ------------------------------------------------------------------------------
 * OTA and common-mode feedback
 * ------------------------------------------------------------------------------
 xota  vdd vss sumn sump v3p v3n cmc vbn vbnc vbp vbpc ota_ab
-xcmfb vdd vss v3p v3n cmc vcm vbn p1 p1b p2 p2b cmfb_sc
+xcmfb vdd vss v3p v3n cmc vcm vbcm p1 p1b p2 p2b cmfb_sc
 
 xcip sump v3p vss ci3
 xcin sumn v3n vss ci3
@@ -21,7 +24,6 @@ xcin sumn v3n vss ci3
 * ------------------------------------------------------------------------------
 xsrp1 rp   vcm  p1e p1eb vdd vss tgate
 xsrp2 rp   sump p2e p2eb vdd vss tgate
-xwrp  rp   vss  cparasitic c=5f
 
 * from V2, straight
 xc32p rp l2p vss c32
@@ -43,7 +45,6 @@ xsep2 ldbp v3p  p2 p2b vdd vss tgate
 * ------------------------------------------------------------------------------
 xsrn1 rn   vcm  p1e p1eb vdd vss tgate
 xsrn2 rn   sumn p2e p2eb vdd vss tgate
-xwrn  rn   vss  cparasitic c=5f
 
 xc32n rn l2n vss c32
 xs2n1 l2n  v2n  p1 p1b vdd vss tgate
@@ -57,6 +58,4 @@ xdbn  rn ldbn vss cd3
 xsen1 ldbn vcm  p1 p1b vdd vss tgate
 xsen2 ldbn v3n  p2 p2b vdd vss tgate
 
-xwsp sump vss cparasitic c=5f
-xwsn sumn vss cparasitic c=5f
 .ends integ3

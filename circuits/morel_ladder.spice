@@ -4,14 +4,14 @@
 
 .subckt morel_ladder vdd vss inp inn outp outn clk iref
 
-xbias vdd vss iref vbn vbnc vbp vbpc vcm bias
+xbias vdd vss iref vbn vbnc vbp vbpc vcm vbcm bias
 xclk  vdd vss clk p1 p1b p1e p1eb p2 p2b p2e p2eb clkgen
 
-xint1 vdd vss inp inn v2p v2n v1p v1n vcm vbn vbnc vbp vbpc
+xint1 vdd vss inp inn v2p v2n v1p v1n vcm vbcm vbn vbnc vbp vbpc
 + p1 p1b p1e p1eb p2 p2b p2e p2eb integ1
-xint2 vdd vss v1p v1n outp outn v2p v2n vcm vbn vbnc vbp vbpc
+xint2 vdd vss v1p v1n outp outn v2p v2n vcm vbcm vbn vbnc vbp vbpc
 + p1 p1b p1e p1eb p2 p2b p2e p2eb integ2
-xint3 vdd vss v2p v2n outp outn vcm vbn vbnc vbp vbpc
+xint3 vdd vss v2p v2n outp outn vcm vbcm vbn vbnc vbp vbpc
 + p1 p1b p1e p1eb p2 p2b p2e p2eb integ3
 
 * clock and bias distribution
@@ -24,4 +24,5 @@ xwp2b  p2b  vss cparasitic c=50f
 xwp2e  p2e  vss cparasitic c=50f
 xwp2eb p2eb vss cparasitic c=50f
 xwcm   vcm  vss cparasitic c=50f
+xwbcm  vbcm vss cparasitic c=50f
 .ends morel_ladder

@@ -4,7 +4,7 @@
 * cmc enters through its own pair, whose current is mirrored into the bottom
 * sinks of the folded cascode. Raising cmc lowers the sink current, which
 * raises both output gates and lowers the output common mode. The loop from
-* cmc therefore has exactly one inversion, and the CMFB reference is vbn.
+* cmc therefore has exactly one inversion. The CMFB reference vbcm is a copy of vbn.
 
 .subckt ota_ab vdd vss inp inn outp outn cmc vbn vbnc vbp vbpc
 

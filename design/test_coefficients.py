@@ -64,6 +64,27 @@ def test_rounded_arrays_hold_the_ratios():
 
 
 def test_non_unit_cell_out_of_range_fails():
+    # three units cannot keep the unit's perimeter-to-area ratio under 75 um
     with pytest.raises(ValueError):
-        c._square_side(20000.0)
+        c._rectangle(3.2 * c.UNIT_FF)
     assert math.isclose(c.mim_ff(10, 10), 151.6)
+
+
+def test_non_unit_cells_keep_the_unit_perimeter_to_area_ratio():
+    unit_ratio = 4 / c.UNIT_SIDE_UM
+    ladder, _, _ = c.design_ladder()
+    cells = [a for a in c.capacitor_arrays(ladder).values() if a.extra_w_um]
+    assert {a.name for a in cells} >= {"c32", "cd3"}
+    for array in cells:
+        w, l = array.extra_w_um, array.extra_l_um
+        ratio = 2 * (w + l) / (w * l)
+        assert ratio == pytest.approx(unit_ratio, rel=2e-3), array.name
+        area_units = w * l / c.UNIT_SIDE_UM ** 2
+        assert 1.0 <= area_units <= 2.0, array.name
+        assert w != pytest.approx(l, rel=0.05), f"{array.name} is square"
+
+
+def test_rectangle_of_one_and_a_half_units():
+    w, l = c._rectangle(1.5 * c.UNIT_FF)
+    assert c.mim_ff(w, l) == pytest.approx(1.5 * c.UNIT_FF, rel=1e-3)
+    assert 2 / w + 2 / l == pytest.approx(4 / c.UNIT_SIDE_UM, rel=2e-3)

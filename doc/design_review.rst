@@ -81,3 +81,74 @@ The plan was reviewed before design work by readers who had only the requirement
      - serious
      - gain_20k_delta_db is the absolute difference, tested with the model above and below the transistors by more than 0.13 dB.
      - The agreement bench, which is not built. Open.
+
+2 Review of the first landing
+=============================
+
+The first landing was read again against the specification, with concrete failing cases. The table gives each finding with its fix and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At tt, a 10 kHz input of 2.4 times full scale stops the whole-filter transient with "timestep too small" at iref, and vbn jumps 50 to 95 mV at clock edges, because every SC-CMFB refreshes from vbn and every bottom-plate switch from the 55 kOhm vcm divider.
+     - serious
+     - The stop comes from ngspice's step control while the OTAs slew, not from the circuit. Runs with a 20 kOhm ideal resistor in place of xrref, without the reference pin's 2 pF, without xrref, with gmin 1e-10, with itl4 50 and with rshunt 1e12 all stopped within 10 ns of the same instant, and runs with a 20 ns maximum step did not stop. Every whole-filter bench now steps at most 20 ns, which cost 2.6% of the tones run at tt. The CMFBs take their reference from vbcm, a copy of the vbn diode on its own 5 uA with 3 pF, and vcm is two 55 kOhm rhigh with 2 x 9.6 pF. The mend was reviewed before it was built (section 3).
+     - The overload bench and its row overload_recovery at every corner, and the edge steps of vbn and vcm at full swing (section 4).
+   * - L2
+     - cmfb_sc has the top plates of its sense and refresh capacitors on the outputs and on the refresh side, and the bottom plates on cmc, rtp and rtn.
+     - moderate
+     - The top plates are on cmc, rtp and rtn. The drawn cmfb_sc holds no estimate, and the integrators that are not drawn put 4 fF on cmc and 7 fF on each output.
+     - LVS of the drawn integ3 against circuits/cmfb_sc.spice.
+   * - L3
+     - A V2 common-mode error deletes hd3_dbc, the output common mode is judged against vdd/2, and no differential settling is checked.
+     - moderate
+     - V2 is measured apart and reports v2_measured, the common mode is judged against the sampled vcm, and the differential residual after the tones and their second and third harmonics must stay under 200 uV rms.
+     - measure/test_spectrum.py (a V2 failure keeps hd3_dbc, a 1.70 V common mode passes against a 1.70 V vcm and fails against 1.65 V, a decaying 20 mV tail fails and a fast one passes, the residual keeps only the named bins).
+   * - L4
+     - ota_ab_settle kicks 2.75 pF with the p2 summing-node load.
+     - minor
+     - The kick is the ADC's 2 pF and a cd3 array, both held at mid-supply, switched onto the outputs with CI3 alone on the summing nodes, as at the start of p1. Its error at tt is 0.1 uV, at the simulator's resolution, because the p1 feedback factor is near one.
+     - The row ota3_settling at every corner. The larger transfer of p2 is held by the gain and HD3 rows of the whole filter.
+   * - L5
+     - Each branch array puts its non-integer part in one smaller square.
+     - moderate
+     - The non-integer part is one rectangle of one to two units with the unit's perimeter-to-area ratio, after McCreary (1981). c32 is 7 units and 25.395 x 8.290 um, cd3 2 units and 32.490 x 7.740 um.
+     - design/test_coefficients.py, and the drawn cells of layout/integ3.py, which LVS holds to the netlist.
+   * - L6
+     - The clock and ota_ab_dc benches find their operating point only through the transient fallback.
+     - minor
+     - The clock bench ramps its supply in 1 us with the clock low and reads its figures from the periods after, with no operating point sought. Its figures are unchanged at every corner. In ota_ab_dc every operating point of the closed loops converges at every corner. Only the first point of the two open-loop cmc sweeps falls back at ss_cold, where the output common mode sits at a rail. With the common-mode loop open and the differential servo closed the circuit has one operating point, and the sweep continues from that point, so the fallback state is the one measured. A version that started each sweep at the balance point read the crossing wrongly on a falling sweep and was not kept.
+     - The clock and ota_ab_dc benches at every corner (no "Transient op" in their logs except the ss_cold sweeps named here).
+
+3 Review of the overload mend
+=============================
+
+The mend of L1 was read before it was built by a reviewer who had no part in it, with simulations of the candidate and of the landed circuit. The table gives the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 30
+
+   * - Failing case
+     - Severity
+     - Recommended fix
+     - Outcome
+   * - The CMFB reference vbcm does not cure the stop. With the overload at tt and a 100 ns maximum step the candidate stops at 28.55 us with vbn and iref flat, and the landed circuit at 25.40 us. With a 20 ns maximum step both run to 32 us.
+     - serious
+     - Record the stop as a step-control failure of ngspice, limit the step to 20 ns in every whole-filter bench, and keep vbcm for a quiet vbn.
+     - Taken. vbn moves at most 2.0 mV at a clock edge in overload with vbcm, against 51 mV before. vbcm sits 2.6 to 4.5 mV below vbn at the four corners.
+   * - The overload bench as asked (100 us of overload, 96 periods, a 128-sample window and a reference tones run) costs about 37 minutes a corner at 2.9 s per simulated microsecond.
+     - moderate
+     - A 30 us burst, then recovery judged on the ADC samples within about 100 us.
+     - Not taken, because the row is defined by its overload, its wait and its coherent window. The two transients run side by side, so the bench's wall time is that of its longer run, and its cost is recorded in the simulation-time record.
+   * - The stiffness claimed for the new vcm is larger than simulated. Edge steps in overload fell from 33 to 21 mV (median), and the shift at the sampling instants from 56 to 35 mV, about 1.5 times, because about 15 pF of switched capacitance shares each edge.
+     - minor
+     - Correct the record and keep the change without a buffer.
+     - Taken. A buffer was not added, because vcm recovers in about 2.7 us and a buffer would not act on steps that are over within nanoseconds.

@@ -20,6 +20,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CIRCUITS = ROOT / "circuits"
 TOP = CIRCUITS / "morel_ladder.spice"
 CAPACITORS = CIRCUITS / "capacitors.spice"
+CAPACITOR_LOADS = CIRCUITS / "capacitor_loads.spice"
+# drawn integrators, whose schematic holds no loads
+NET_LOADS = {"integ3": ROOT / "measure" / "integ3_loads.spice"}
 STIMULUS = ROOT / "benches" / "stimulus.spice"
 ADC_LOAD = ROOT / "benches" / "adc_load.spice"
 
@@ -31,7 +34,7 @@ INTEGRATORS = ("integ1", "integ2", "integ3")
 PHASES = ("p1", "p2")
 MODES = ("dm", "cm")
 CLOCK_NETS = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb")
-FIXED_NETS = {"vdd", "vss", "vcm", "vbn", "vbnc", "vbp", "vbpc", *CLOCK_NETS}
+FIXED_NETS = {"vdd", "vss", "vcm", "vbcm", "vbn", "vbnc", "vbp", "vbpc", *CLOCK_NETS}
 QUIET_NET = "vcm"
 
 OTA_MODELS = ("ota_fc", "ota_ab")
@@ -316,6 +319,11 @@ class Integrator:
 
 def build_integrator(name, top, capacitor_models):
     circuit = read_subckt(CIRCUITS / f"{name}.spice", name)
+    if name in NET_LOADS:
+        loads = read_subckt(NET_LOADS[name], f"{name}_loads")
+        if any(element.model != "cparasitic" for element in loads.elements):
+            raise NetlistError(f"{NET_LOADS[name].name}: holds more than cparasitic loads")
+        circuit.elements += loads.elements
     instances = [element for element in top.elements if element.model == name]
     if len(instances) != 1:
         raise NetlistError(f"{TOP.name}: expected one {name} instance, found {len(instances)}")
@@ -512,6 +520,7 @@ def common_lines(bench, dut, phase, title, probed):
         f".include {bench.header}",
         f".include {bench.netlist}",
         f".include {CAPACITORS}",
+        f".include {CAPACITOR_LOADS}",
         f".include {ADC_LOAD}",
         *bench.stimulus_params,
         "",
@@ -806,7 +815,7 @@ def open_bench():
     except ValueError as error:
         raise MeasureError("SIGNOFF_FCLK is not a number") from error
     top = read_subckt(TOP, "morel_ladder")
-    capacitor_models = subckt_names(CAPACITORS)
+    capacitor_models = subckt_names(CAPACITORS) + subckt_names(CAPACITOR_LOADS)
     integrators = {name: build_integrator(name, top, capacitor_models) for name in INTEGRATORS}
     params, stimulus = read_stimulus()
     return Bench(header, netlist, folder, fclk, top, integrators, capacitor_models, params, stimulus)

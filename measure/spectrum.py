@@ -7,7 +7,10 @@
 wrote into $SIGNOFF_DIR, takes one sample per clock period at the ADC's
 sampling instant, checks that the filter had settled, and prints figures as
 `name = number`. It exits non-zero, printing no figure, when an input is
-missing or garbled or the filter has not settled.
+missing or garbled or the filter has not settled. The output common mode is
+judged against the filter's own vcm, sampled at the same instants, and the
+differential output must hold nothing but its tones (and, for hd3, their
+low harmonics) before a window counts.
 """
 
 import math
@@ -25,6 +28,7 @@ import numpy as np
 SAMPLE_LEAD = 5e-9
 CM_LIMIT = 20e-3
 DRIFT_LIMIT = 1e-3
+RESIDUAL_LIMIT = 200e-6
 
 
 @dataclass(frozen=True)
@@ -43,7 +47,13 @@ WINDOWS = {
     # 10 kHz at 64 samples is bin 1, its third harmonic bin 3
     "hd3": Window(settle_periods=128, samples=64, tones=((1, "hd3_fund_db", 1.0, 1),),
                   harmonic_of=1),
+    # tones from the end of a 100 us overload, window 96 periods later
+    "overload": Window(settle_periods=64 + 96, samples=128, tones=(
+        (1, "gain_5k_db", 0.1, 1), (4, "gain_20k_db", 0.1, 1), (8, "atten_40k_db", 0.1, -1))),
 }
+
+# harmonics that the residual check keeps with each fundamental
+KEPT_HARMONICS = (2, 3)
 
 
 class MeasureError(Exception):
@@ -122,11 +132,33 @@ def tone_figures(samples, window):
 
 
 def settling(common_mode, vcm):
-    """Worst CM error and CM drift across the window, in V."""
+    """Worst CM error against the sampled vcm and CM drift across the window, in V."""
     error = float(np.max(np.abs(common_mode - vcm)))
     quarter = max(1, common_mode.size // 4)
     drift = float(abs(np.mean(common_mode[-quarter:]) - np.mean(common_mode[:quarter])))
     return error, drift
+
+
+def kept_bins(window):
+    bins = {index for index, *_ in window.tones}
+    if window.harmonic_of:
+        bins |= {k * window.harmonic_of for k in KEPT_HARMONICS}
+    return sorted(bins)
+
+
+def residual(samples, bins):
+    """RMS of what is left after the mean and the given coherent bins, in V.
+
+    A filter still settling leaves a decaying term that spreads over every bin,
+    so it shows here while a settled one leaves only its small distortion.
+    """
+    samples = np.asarray(samples, dtype=float)
+    n = np.arange(samples.size)
+    fit = np.full(samples.size, np.mean(samples))
+    for index in bins:
+        value = dft_bin(samples, index)
+        fit += abs(value) * np.cos(2 * np.pi * index * n / samples.size + np.angle(value))
+    return float(np.sqrt(np.mean((samples - fit) ** 2)))
 
 # ------------------------------------------------------------------------------
 # Command
@@ -143,18 +175,25 @@ def environment_float(name):
         raise MeasureError(f"{name} = {value!r} is not a number") from error
 
 
-def measure(bench, folder, fclk, vdd, suffix="", edge=0.5):
+def measure(bench, folder, fclk, suffix="", edge=0.5):
+    """Figures of one window; the waveform holds outp, outn and the filter's vcm."""
     window = WINDOWS[bench]
-    time, (positive, negative) = read_wrdata(os.path.join(folder, f"{bench}{suffix}.dat"), 2)
+    time, (positive, negative, reference) = read_wrdata(os.path.join(folder, f"{bench}{suffix}.dat"), 3)
     instants = sample_times(fclk, window.settle_periods, window.samples, edge)
     outp, outn = sample(time, positive, instants), sample(time, negative, instants)
-    error, drift = settling(0.5 * (outp + outn), vdd / 2)
+    vcm = sample(time, reference, instants)
+    error, drift = settling(0.5 * (outp + outn), vcm)
     if error > CM_LIMIT or drift > DRIFT_LIMIT:
         raise MeasureError(
             f"not settled: output CM {error * 1e3:.1f} mV from vcm (limit {CM_LIMIT * 1e3:.0f}), "
             f"drift {drift * 1e3:.2f} mV (limit {DRIFT_LIMIT * 1e3:.0f})")
+    left = residual(outp - outn, kept_bins(window))
+    if left > RESIDUAL_LIMIT:
+        raise MeasureError(f"not settled: differential residual {left * 1e6:.1f} uV rms "
+                           f"(limit {RESIDUAL_LIMIT * 1e6:.0f})")
     figures = tone_figures(outp - outn, window)
     figures["cm_error_mv"] = error * 1e3
+    figures["residual_uv"] = left * 1e6
     return figures
 
 
@@ -164,18 +203,24 @@ def main(argv=None):
         print(f"usage: python3 -m measure.spectrum {{{','.join(WINDOWS)}}}", file=sys.stderr)
         return 2
     bench = argv[0]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        folder = os.environ.get("SIGNOFF_DIR", ".")
-        figures = measure(bench, folder, environment_float("SIGNOFF_FCLK"),
-                          environment_float("SIGNOFF_VDD"))
-        if bench == "hd3":
-            # V2 is held through p2, so it is taken before the rising edge
-            second = measure(bench, folder, environment_float("SIGNOFF_FCLK"),
-                             environment_float("SIGNOFF_VDD"), suffix="_v2", edge=1.0)
-            figures["hd3_v2_dbc"] = second["hd3_dbc"]
+        fclk = environment_float("SIGNOFF_FCLK")
+        figures = measure(bench, folder, fclk)
     except MeasureError as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1
+
+    # V2 is held through p2, so it is taken before the rising edge. It is
+    # measured apart, and its failure is reported without losing V3's figures.
+    if bench == "hd3":
+        try:
+            second = measure(bench, folder, fclk, suffix="_v2", edge=1.0)
+            figures["hd3_v2_dbc"] = second["hd3_dbc"]
+            figures["v2_measured"] = 1
+        except MeasureError as error:
+            print(f"spectrum: V2 {error}", file=sys.stderr)
+            figures["v2_measured"] = 0
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0

@@ -264,21 +264,35 @@ def edited_integrator(tmp_path, monkeypatch, old, new):
     (tmp_path / "integ1.spice").write_text(text.replace(old, new))
     monkeypatch.setattr(loops, "CIRCUITS", tmp_path)
     top = loops.read_subckt(loops.TOP, "morel_ladder")
-    return loops.build_integrator("integ1", top, loops.subckt_names(loops.CAPACITORS))
+    return loops.build_integrator("integ1", top, loops.subckt_names(loops.CAPACITORS) + loops.subckt_names(loops.CAPACITOR_LOADS))
 
 
 def test_project_integrators_have_the_expected_form():
     top = loops.read_subckt(loops.TOP, "morel_ladder")
-    models = loops.subckt_names(loops.CAPACITORS)
+    models = loops.subckt_names(loops.CAPACITORS) + loops.subckt_names(loops.CAPACITOR_LOADS)
     for name in loops.INTEGRATORS:
         integrator = loops.build_integrator(name, top, models)
         assert len(integrator.integrating) == 2
 
 
+def test_drawn_integrator_takes_its_net_loads(tmp_path, monkeypatch):
+    top = loops.read_subckt(loops.TOP, "morel_ladder")
+    models = loops.subckt_names(loops.CAPACITORS) + loops.subckt_names(loops.CAPACITOR_LOADS)
+    integrator = loops.build_integrator("integ3", top, models)
+    loads = {e.nodes[0]: e.params for e in integrator.circuit.elements if e.model == "cparasitic"}
+    assert loads["sump"] == ["c=200f"] and loads["cmc"] == ["c=112f"]
+
+    bad = tmp_path / "integ3_loads.spice"
+    bad.write_text(".subckt integ3_loads\nxr sump vss rppd w=1u l=1u\n.ends integ3_loads\n")
+    monkeypatch.setitem(loops.NET_LOADS, "integ3", bad)
+    with pytest.raises(loops.NetlistError, match="more than cparasitic"):
+        loops.build_integrator("integ3", top, models)
+
+
 @pytest.mark.parametrize("old, new", [
     ("xota  vdd vss sumn sump v1p v1n cmc vbn vbnc vbp vbpc ota_fc\n", ""),
     ("xcmfb vdd vss v1p v1n cmc", "xcmfb vdd vss v1p v1n cmx"),
-    ("xcip sump v1p vss ci1\n", ""),
+    ("xcip sump v1p vss ci1_est\n", ""),
     ("xwsp sump vss cparasitic c=5f", "rwsp sump vss 1k"),
     (".ends integ1", ""),
 ])
@@ -293,3 +307,13 @@ def test_mismatch_sample_measures_the_class_ab_integrator_alone(tmp_path):
     assert loops.measured_integrators(header) == ("integ3",)
     header.write_text(".lib cornerMOShv.lib mos_ss\n.option seed=1\n")
     assert loops.measured_integrators(header) == ("integ1", "integ2", "integ3")
+
+
+def test_cmfb_reference_reaches_the_deck_as_vbcm():
+    # a reference mapped to the quiet net would regulate every output to vbn's level above vcm
+    top = loops.read_subckt(loops.TOP, "morel_ladder")
+    models = loops.subckt_names(loops.CAPACITORS) + loops.subckt_names(loops.CAPACITOR_LOADS)
+    for name in loops.INTEGRATORS:
+        integrator = loops.build_integrator(name, top, models)
+        line = next(text for text in loops.dut_lines(integrator, False) if " cmfb_sc" in text)
+        assert line.split()[7] == "vbcm", line

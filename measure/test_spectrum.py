@@ -10,11 +10,12 @@ FCLK = 640e3
 VDD = 3.3
 
 
-def write_wave(path, function, periods, points_per_period=64):
+def write_wave(path, function, periods, points_per_period=64, vcm=VDD / 2):
     time = np.linspace(0, periods / FCLK, periods * points_per_period + 1)
     outp, outn = function(time)
+    reference = np.broadcast_to(vcm(time) if callable(vcm) else vcm, time.shape)
     with open(path, "w") as handle:
-        for row in zip(time, outp, time, outn):
+        for row in zip(time, outp, time, outn, time, reference):
             handle.write(" ".join(f"{v:.12e}" for v in row) + "\n")
 
 
@@ -47,13 +48,13 @@ def test_single_bin_reads_amplitude_and_phase():
 def test_tones_bench_known_gains(tmp_path):
     # 0 dB, -3 dB and -18 dB for a 0.1 V input, in both orders of size
     write_wave(tmp_path / "tones.dat", tones_wave(0.1, 0.1 * 10 ** (-3 / 20), 0.1 * 10 ** (-18 / 20)), 220)
-    figures = s.measure("tones", str(tmp_path), FCLK, VDD)
+    figures = s.measure("tones", str(tmp_path), FCLK)
     assert figures["gain_5k_db"] == pytest.approx(0.0, abs=1e-3)
     assert figures["gain_20k_db"] == pytest.approx(-3.0, abs=1e-3)
     assert figures["atten_40k_db"] == pytest.approx(18.0, abs=1e-3)
 
     write_wave(tmp_path / "tones.dat", tones_wave(0.05, 0.2, 0.1), 220)
-    figures = s.measure("tones", str(tmp_path), FCLK, VDD)
+    figures = s.measure("tones", str(tmp_path), FCLK)
     assert figures["gain_5k_db"] == pytest.approx(-6.0206, abs=1e-3)
     assert figures["gain_20k_db"] == pytest.approx(6.0206, abs=1e-3)
     assert figures["atten_40k_db"] == pytest.approx(0.0, abs=1e-3)
@@ -61,7 +62,7 @@ def test_tones_bench_known_gains(tmp_path):
 
 def test_factor_of_two_shows(tmp_path):
     write_wave(tmp_path / "tones.dat", tones_wave(0.2, 0.1, 0.1), 220)
-    figures = s.measure("tones", str(tmp_path), FCLK, VDD)
+    figures = s.measure("tones", str(tmp_path), FCLK)
     assert figures["gain_5k_db"] == pytest.approx(6.0206, abs=1e-3)
 
 
@@ -72,7 +73,7 @@ def test_hd3_of_a_known_distortion(tmp_path):
         d = held(time, differential)
         return VDD / 2 + d / 2, VDD / 2 - d / 2
     write_wave(tmp_path / "hd3.dat", function, 200)
-    figures = s.measure("hd3", str(tmp_path), FCLK, VDD)
+    figures = s.measure("hd3", str(tmp_path), FCLK)
     assert figures["hd3_dbc"] == pytest.approx(-60.0, abs=0.01)
     assert figures["hd3_fund_db"] == pytest.approx(0.0, abs=1e-3)
 
@@ -95,7 +96,7 @@ def test_sampling_edge_matters(tmp_path):
 def test_unsettled_common_mode_fails(tmp_path):
     write_wave(tmp_path / "tones.dat", tones_wave(0.1, 0.1, 0.1, cm=VDD / 2 + 0.05), 220)
     with pytest.raises(s.MeasureError, match="not settled"):
-        s.measure("tones", str(tmp_path), FCLK, VDD)
+        s.measure("tones", str(tmp_path), FCLK)
 
 
 def test_drifting_common_mode_fails(tmp_path):
@@ -104,28 +105,28 @@ def test_drifting_common_mode_fails(tmp_path):
         return outp + 20 * time, outn + 20 * time
     write_wave(tmp_path / "tones.dat", function, 220)
     with pytest.raises(s.MeasureError, match="drift"):
-        s.measure("tones", str(tmp_path), FCLK, VDD)
+        s.measure("tones", str(tmp_path), FCLK)
 
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(s.MeasureError, match="missing"):
-        s.measure("tones", str(tmp_path), FCLK, VDD)
+        s.measure("tones", str(tmp_path), FCLK)
 
 
 @pytest.mark.parametrize("text, message", [
-    ("0 1.6 0 1.6\n1e-6 abc 1e-6 1.7\n", "garbled"),
-    ("0 1.6 0\n1e-6 1.6 1e-6\n", "columns"),
+    ("0 1.6 0 1.6 0 1.65\n1e-6 abc 1e-6 1.7 1e-6 1.65\n", "garbled"),
+    ("0 1.6 0 1.6\n1e-6 1.6 1e-6 1.6\n", "columns"),
 ])
 def test_garbled_file_fails(tmp_path, text, message):
     (tmp_path / "tones.dat").write_text(text)
     with pytest.raises(s.MeasureError, match=message):
-        s.measure("tones", str(tmp_path), FCLK, VDD)
+        s.measure("tones", str(tmp_path), FCLK)
 
 
 def test_short_waveform_fails(tmp_path):
     write_wave(tmp_path / "tones.dat", tones_wave(0.1, 0.1, 0.1), 100)
     with pytest.raises(s.MeasureError, match="outside"):
-        s.measure("tones", str(tmp_path), FCLK, VDD)
+        s.measure("tones", str(tmp_path), FCLK)
 
 
 def test_command_without_environment_fails(tmp_path, monkeypatch, capsys):
@@ -144,3 +145,74 @@ def test_command_prints_figures(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "gain_20k_db = -3.0980" in out
     assert "atten_40k_db = 20.0000" in out
+
+
+def test_common_mode_judged_against_sampled_vcm(tmp_path):
+    # 1.70 V at the output is settled when the filter's vcm sits there too
+    write_wave(tmp_path / "tones.dat", tones_wave(0.1, 0.1, 0.1, cm=1.70), 220, vcm=1.70)
+    assert s.measure("tones", str(tmp_path), FCLK)["cm_error_mv"] == pytest.approx(0.0, abs=1e-6)
+
+    write_wave(tmp_path / "tones.dat", tones_wave(0.1, 0.1, 0.1, cm=VDD / 2), 220, vcm=1.70)
+    with pytest.raises(s.MeasureError, match="50.0 mV from vcm"):
+        s.measure("tones", str(tmp_path), FCLK)
+
+
+def decaying(tones, size, tau):
+    def function(time):
+        outp, outn = tones(time)
+        tail = 0.5 * size * np.exp(-time / tau)
+        return outp + tail, outn - tail
+    return function
+
+
+def test_differential_residual_fails_an_unsettled_window(tmp_path):
+    # a 20 mV differential tail of 60 us time constant leaves about 430 uV rms
+    write_wave(tmp_path / "tones.dat", decaying(tones_wave(0.1, 0.07, 0.01), 20e-3, 60e-6), 220)
+    with pytest.raises(s.MeasureError, match="differential residual"):
+        s.measure("tones", str(tmp_path), FCLK)
+
+    # the same tail ten times faster has gone
+    write_wave(tmp_path / "tones.dat", decaying(tones_wave(0.1, 0.07, 0.01), 20e-3, 6e-6), 220)
+    figures = s.measure("tones", str(tmp_path), FCLK)
+    assert figures["residual_uv"] < 1.0
+
+
+def test_residual_keeps_tones_and_low_harmonics():
+    n = np.arange(64)
+    clean = np.sin(2 * np.pi * n / 64) + 1e-3 * np.sin(2 * np.pi * 3 * n / 64) + 0.2
+    assert s.residual(clean, [1, 2, 3]) == pytest.approx(0.0, abs=1e-12)
+    fifth = clean + 1e-3 * np.sin(2 * np.pi * 5 * n / 64)
+    assert s.residual(fifth, [1, 2, 3]) == pytest.approx(1e-3 / np.sqrt(2), rel=1e-9)
+
+
+def hd3_wave(cm):
+    def function(time):
+        def differential(t):
+            return 1.0 * np.sin(2 * np.pi * 10e3 * t) + 1e-3 * np.sin(2 * np.pi * 30e3 * t)
+        d = held(time, differential)
+        return cm + d / 2, cm - d / 2
+    return function
+
+
+def test_v2_failure_keeps_hd3(tmp_path, monkeypatch, capsys):
+    write_wave(tmp_path / "hd3.dat", hd3_wave(VDD / 2), 200)
+    write_wave(tmp_path / "hd3_v2.dat", hd3_wave(VDD / 2 + 0.025), 200)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FCLK", "640000")
+    assert s.main(["hd3"]) == 0
+    captured = capsys.readouterr()
+    assert "hd3_dbc = -60.0000" in captured.out
+    assert "v2_measured = 0.0000" in captured.out
+    assert "hd3_v2_dbc" not in captured.out
+    assert "V2 not settled" in captured.err
+
+
+def test_v2_measured_apart(tmp_path, monkeypatch, capsys):
+    write_wave(tmp_path / "hd3.dat", hd3_wave(VDD / 2), 200)
+    write_wave(tmp_path / "hd3_v2.dat", hd3_wave(VDD / 2), 200)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FCLK", "640000")
+    assert s.main(["hd3"]) == 0
+    out = capsys.readouterr().out
+    assert "hd3_v2_dbc = -60.0" in out
+    assert "v2_measured = 1.0000" in out

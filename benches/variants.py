@@ -1,0 +1,73 @@
+# ==============================================================================
+# variants.py  decks and configurations of the runs outside CI
+# ==============================================================================
+"""`python3 benches/variants.py NAME` writes build/variants/NAME/, holding a
+changed copy of a whole-filter bench and a configuration for `signoff sim`,
+and prints the bench name. The runs are recorded in doc/open_runs.rst.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# name: bench, post, deck edits, stimulus edits
+VARIANTS = {
+    # full amplitude at a tenth of the tolerance and half the step
+    "convergence_hd3": ("hd3", "python3 -m measure.spectrum hd3",
+                        [(r"reltol=1e-4", "reltol=1e-5"),
+                         (r"^tran 10n (\S+) (\S+) 20n uic", r"tran 5n \1 \2 10n uic")], []),
+    # ADC tracking from 12 ns after the rising edge, as soon as p2 has fallen at ss_hot
+    "adc_early_tones": ("tones", "python3 -m measure.spectrum tones", [],
+                        [(r"pulse\(0 \{vdd\} 15n 2n 2n \{half - 19n\}", "pulse(0 {vdd} 12n 2n 2n {half - 16n}"),
+                         (r"pulse\(\{vdd\} 0 15n 2n 2n \{half - 19n\}", "pulse({vdd} 0 12n 2n 2n {half - 16n}")]),
+    "adc_early_hd3": ("hd3", "python3 -m measure.spectrum hd3", [],
+                      [(r"pulse\(0 \{vdd\} 15n 2n 2n \{half - 19n\}", "pulse(0 {vdd} 12n 2n 2n {half - 16n}"),
+                       (r"pulse\(\{vdd\} 0 15n 2n 2n \{half - 19n\}", "pulse({vdd} 0 12n 2n 2n {half - 16n}")]),
+    # ADC opening 7 ns after the falling edge, before p2 rises at ff_cold
+    "adc_late_tones": ("tones", "python3 -m measure.spectrum tones", [],
+                       [(r"pulse\(0 \{vdd\} 15n 2n 2n \{half - 19n\}", "pulse(0 {vdd} 15n 2n 2n {half - 12n}"),
+                        (r"pulse\(\{vdd\} 0 15n 2n 2n \{half - 19n\}", "pulse({vdd} 0 15n 2n 2n {half - 12n}")]),
+    "adc_late_hd3": ("hd3", "python3 -m measure.spectrum hd3", [],
+                     [(r"pulse\(0 \{vdd\} 15n 2n 2n \{half - 19n\}", "pulse(0 {vdd} 15n 2n 2n {half - 12n}"),
+                      (r"pulse\(\{vdd\} 0 15n 2n 2n \{half - 19n\}", "pulse({vdd} 0 15n 2n 2n {half - 12n}")]),
+}
+
+CELLS = '["bias", "clkgen", "tgate", "ota_fc", "ota_ab", "cmfb_sc"]'
+
+
+def edit(text, edits, where):
+    for pattern, replacement in edits:
+        text, count = re.subn(pattern, replacement, text, flags=re.M)
+        if count == 0:
+            raise SystemExit(f"variants: {pattern!r} not found in {where}")
+    return text
+
+
+def write(name):
+    bench, post, deck_edits, stimulus_edits = VARIANTS[name]
+    folder = ROOT / "build" / "variants" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = edit((ROOT / "benches" / f"{bench}.sp").read_text(), deck_edits, bench)
+    if stimulus_edits:
+        stimulus = edit((ROOT / "benches" / "stimulus.spice").read_text(), stimulus_edits, "stimulus")
+        (folder / "stimulus.spice").write_text(stimulus)
+        deck = deck.replace(".include benches/stimulus.spice",
+                            f".include build/variants/{name}/stimulus.spice")
+    (folder / f"{bench}.sp").write_text(deck)
+    (folder / "run.toml").write_text("\n".join([
+        'include = "signoff/morel_ladder.limits.toml"',
+        "[library]", f"cells = {CELLS}", 'schematic = "circuits/{cell}.spice"',
+        "[[cell]]", 'name = "integ3"', 'layout = "build/gds/integ3.gds"',
+        'schematic = ["circuits/integ3.spice", "circuits/capacitors.spice"]',
+        "[[bench]]", f'name = "{bench}"', f'deck = "build/variants/{name}/{bench}.sp"',
+        f'post = "{post}"', "minutes = 300", ""]))
+    return bench
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in VARIANTS:
+        print(f"usage: python3 benches/variants.py {{{','.join(VARIANTS)}}}", file=sys.stderr)
+        sys.exit(2)
+    print(write(sys.argv[1]))

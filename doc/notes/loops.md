@@ -112,6 +112,10 @@ The inputs rest at vcm. At ss_cold and ss_hot, the filter's input common mode vc
 
 Mismatch draws follow the order of the devices in a deck. The loop and clocked decks of one integrator list the same devices in the same order, with the clock generator last, so that they share the draws of a sample. The expanded decks of integ3 at ss_cold with seed 3 showed equal draws for every device compared, in the bias generator, the OTA and the switches.
 
-## 7 Mismatch samples
+## 8 Mismatch samples
 
 In the first whole sign-off run, 4 of the 16 mismatch samples stopped at the operating-point check of integ2 in p1, whose output common mode read 13.4 to 29.4 mV from the clocked run against the 10 mV limit (ss_cold samples 2, 4 and 5, ff_cold sample 4). The pin of the sense capacitors takes its deviation from the clocked run without mismatch in mind, and that is not mended yet. No row judges integ2 over mismatch, so a mismatch sample now measures integ3 alone, which the row pm_int3_mismatch judges and which also saves about two thirds of the run time. The 12 samples that ran read pm_int3_dm_deg from 77.5 to 80.4 deg and iq_int3_ua from 55.2 to 63.1 uA. The integ2 finding stays on the pending list as loops_mismatch_integ2.
+
+## 9 The CMFB reference off the fixed nets
+
+After the CMFBs moved to their own reference vbcm, the first loops run at tt stopped at integ1 in p1: the operating-point common mode read 0.8438 V against 0.8057 V in the clocked run, both far below vcm. The bench passes every net that is not a supply, bias, clock or driven output to its quiet net, vcm, and vbcm was not yet among the fixed nets. The CMFB reference therefore sat at vcm and regulated the outputs to vbn's level. vbcm is now a fixed net, and measure/test_loops.py checks that each integrator's CMFB line reaches the deck with vbcm.
