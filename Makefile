@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/morel_ladder.toml
 CORNER  ?= tt
 
-.PHONY: all build gmid capacitors layout sim unit signoff test clean slice variant hd3-mismatch
+.PHONY: all build gmid capacitors layout extracted sim unit signoff test clean slice variant hd3-mismatch
 
 all: build
 
@@ -14,7 +14,7 @@ all: build
 # Build from source
 # ------------------------------------------------------------------------------
 
-build: gmid capacitors layout
+build: gmid capacitors layout extracted
 
 gmid:
 	$(PYTHON) design/gmid.py --out build/gmid
@@ -29,6 +29,14 @@ capacitors:
 layout:
 	@mkdir -p build/gds
 	$(PYTHON) layout/integ3.py --out build/gds/integ3.gds
+
+# Magic's extraction, with each set of parallel fingers as one device, which
+# the filter simulates a third faster with the same figures
+extracted: layout capacitors
+	grep -v '^extracted' signoff/integ3.toml > build/extract_integ3.toml
+	signoff extract build/extract_integ3.toml integ3
+	$(PYTHON) layout/merge_fingers.py build/extracted/integ3.spice \
+	  build/extracted/integ3_merged.spice
 
 # ------------------------------------------------------------------------------
 # Simulation and sign-off

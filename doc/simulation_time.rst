@@ -5,45 +5,80 @@ morel-ladder simulation time
 1 Whole-filter benches
 ======================
 
-The whole filter holds about 300 sg13_hv transistors (144 of them in the 72 transmission gates of the integrators and CMFB) and 332 cap_cmim units in the integrator arrays. Every whole-filter bench is one ngspice process on one core. The table gives the wall time of single runs on this machine, each started with `signoff sim signoff/morel_ladder.toml BENCH --corner CORNER --samples 0` while four to seven other single-threaded simulations shared the eight cores.
+The whole filter holds about 300 sg13_hv transistors in the schematic and 332 cap_cmim units in the integrator arrays. Every whole-filter bench is one ngspice process on one core, except the overload bench, which runs its overload and its reference tones side by side on two. Since integ3 is drawn, the filter simulates its extraction. Magic gives every finger of a transistor as its own device, 234 devices where the schematic has 81, and layout/merge_fingers.py writes each set of parallel fingers back as one device with its widths, junction areas and perimeters summed. The two netlists give the same output to 0.1 mV on the 20-period slice.
+
+1.1 Time points of the slice
+----------------------------
+
+The 20-period slice (`make slice`, 31.25 us, reltol 1e-4, gear) was timed alone on the machine with the schematic integ3 and a 100 ns maximum step, and later with the extracted integ3 and a 20 ns maximum step while other runs shared the cores. The table gives ngspice's rusage figures.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Simulated time
-     - Corner
+   * - Run
      - Wall time
-   * - slice (20 clock periods, operating point by transient, 20 ns step)
-     - 31.25 us
-     - tt
-     - 1.95 min
-   * - slice (as above)
-     - 31.25 us
-     - ss_cold
-     - 1.77 min
-   * - tones
-     - 320 us
-     - tt
-     - 16.8 min
-   * - tones
-     - 320 us
-     - ss_hot
-     - 15.6 min
-   * - hd3
-     - 302 us
-     - tt
-     - 17.5 min
-   * - startup
-     - 250 us
-     - tt
-     - 13.2 min
-   * - supply
-     - 150 us
-     - tt
-     - 8.1 min
+     - Time points
+     - Accepted
+     - Rejected
+     - Iterations
+   * - tt, schematic integ3, 100 ns, alone
+     - 96.9 s
+     - 16,879
+     - 12,351
+     - 4,528
+     - 58,865
+   * - ss_cold, schematic integ3, 100 ns, alone
+     - 74.6 s
+     - 17,084
+     - 12,527
+     - 4,557
+     - 59,228
+   * - tt, Magic's extraction of integ3, 20 ns, shared
+     - 148.3 s
+     - 17,166
+     -
+     -
+     -
+   * - tt, merged extraction of integ3, 20 ns, shared
+     - 86.3 s
+     -
+     -
+     -
+     -
 
-The slice runs used the operating point by transient (`optran`) that the benches no longer use, so they time the same circuit with a slightly different start. Every other figure comes from the benches as committed, at reltol 1e-4 with a 100 ns maximum step.
+The count of time points hardly moves between the runs. About twelve source edges fall in every period (the clock and the ADC's track and reset pulses with their complements), and each edge forces small steps, so the cost lies in the points that the edges demand and in device evaluation, which the merged fingers cut.
+
+1.2 Settings tried on the tones bench
+-------------------------------------
+
+Each setting was run once at tt with the schematic integ3 while five to seven other runs shared the eight cores. The table gives the wall time and the 20 kHz gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Wall time
+     - gain_20k_db
+     - Kept
+   * - reltol 1e-4, 100 ns maximum step
+     - 934 s
+     - -3.0126
+     - no
+   * - reltol 1e-4, 20 ns maximum step
+     - 958 s
+     - -3.0126
+     - yes, an overload runs through
+   * - reltol 1e-4 to 30 us, then 1e-3 (stop, option, resume), 100 ns
+     - 864 s
+     - -3.0126
+     - no
+   * - KLU in place of Sparse 1.3 (slice, earlier record)
+     - 117 s against 106 s
+     -
+     - no
+
+The looser tolerance after start-up saved 7.5% with the same figures to 0.0001 dB. It was not kept, because it was tried at one corner only and the saving is small against a setting that failed in the supply ramp at reltol 1e-3. A first try with `stop when time > 30u` and a window that started at 120 us stopped only at the first saved point after 120 us, so the stop must be set with the run saving from time zero.
+
 
 2 The sign-off run
 ==================

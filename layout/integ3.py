@@ -4,6 +4,7 @@
 
 import argparse
 import json
+import math
 import os
 import subprocess
 from collections import defaultdict
@@ -32,6 +33,11 @@ CUTS = [((19, 0), 0.19, 0.05, 0.05),
 MIN_WIDTH = [0.16, 0.2, 0.2, 0.2, 0.2, 1.64, 2.0]
 
 SENSITIVE = ["sump", "sumn", "rp", "rn"]
+GUARDED = SENSITIVE + ["cmc", "rtp", "rtn", "rbp", "rbn", "v3p", "v3n",
+                       "l2p", "l2n", "ldap", "ldan", "ldbp", "ldbn"]
+PARTNERS = {"sump": "sumn", "rp": "rn", "v3p": "v3n", "l2p": "l2n", "ldap": "ldan",
+            "ldbp": "ldbn", "rtp": "rtn", "rbp": "rbn"}
+PARTNERS.update({b: a for a, b in list(PARTNERS.items())})
 CLOCKS = ["p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb"]
 PORTS = ["vdd", "vss", "v2p", "v2n", "v3p", "v3n", "vcm", "vbcm", "vbn", "vbnc",
          "vbp", "vbpc"] + CLOCKS
@@ -148,40 +154,60 @@ class Drawing:
 # ------------------------------------------------------------------------------
 
 DEVICE_GAP = 1.2
+SWITCH_REACH = 1.4      # from a switch's active to its gate contact
 TAP_HEIGHT = 0.6
 ROW_BASE = 2.2          # from the row's lower edge to the active of its devices
 
 
-def mos(draw, model, finger, length, fingers, x, y, drain, gate, source):
-    """One multi-finger device with its bus pads; returns terminals and right edge."""
+def mos(draw, model, finger, length, fingers, x, y, drain, gate, source, switch=False,
+        mirror=False):
+    """One multi-finger device with its bus pads; returns terminals and right edge.
+
+    A switch takes its source to the track on Metal5 and its gate contact
+    farther out, so neither runs beside the drain stub on Metal3. A mirrored
+    device has its gate contact on the left.
+    """
     kind = "nmosHV" if model == "n" else "pmosHV"
     cell = pcell(draw.library, kind, w=um(finger * fingers), l=um(length), ng=str(fingers))
-    draw.place(cell, x, y)
-    strips = [(b[0][0] + b[1][0]) / 2 for b in boxes(cell, M1)]
-    gates = [((b[0][0] + b[1][0]) / 2) for b in boxes(cell, GATPOLY)]
+    reach = SWITCH_REACH if switch else 0.4
     width = max(b[1][0] for b in boxes(cell, ACTIV))
+    if mirror:
+        x_cell = x + reach
+        draw.top.add(gdstk.Reference(cell, (x_cell + width, y), rotation=math.pi,
+                                     x_reflection=True))
+        strips = [x_cell + width - (b[0][0] + b[1][0]) / 2 for b in boxes(cell, M1)]
+        gates = [x_cell + width - (b[0][0] + b[1][0]) / 2 for b in boxes(cell, GATPOLY)]
+        x_gate, x_next = x_cell - reach, x_cell + width + DEVICE_GAP
+    else:
+        x_cell = x
+        draw.place(cell, x_cell, y)
+        strips = [x_cell + (b[0][0] + b[1][0]) / 2 for b in boxes(cell, M1)]
+        gates = [x_cell + (b[0][0] + b[1][0]) / 2 for b in boxes(cell, GATPOLY)]
+        x_gate, x_next = x_cell + width + reach, x_cell + width + DEVICE_GAP + reach - 0.4
     y_source, y_drain = y + 0.3, y + finger - 0.35
 
     # source and drain buses
     for parity, y_bus in ((0, y_source), (1, y_drain)):
-        xs = [x + s for k, s in enumerate(strips) if k % 2 == parity]
+        xs = [s for k, s in enumerate(strips) if k % 2 == parity]
         for xv in xs:
             draw.square(M1, xv, y_bus, 0.145)
             draw.square(CUTS[0][0], xv, y_bus, 0.095)
-        draw.rect(M2, xs[0] - 0.3, y_bus - 0.15, xs[-1] + 0.3, y_bus + 0.15)
+        draw.rect(M2, min(xs) - 0.3, y_bus - 0.15, max(xs) + 0.3, y_bus + 0.15)
 
     # gate bar with a contact over every finger
     y_gate = y + finger + 0.33
-    x_gate = x + width + 0.4
-    draw.rect(GATPOLY, x + gates[0] - 0.2, y + finger + 0.1, x_gate + 0.2, y + finger + 0.56)
-    for xv in [x + g for g in gates] + [x_gate]:
+    ends = gates + [x_gate]
+    draw.rect(GATPOLY, min(ends) - 0.2, y + finger + 0.1, max(ends) + 0.2, y + finger + 0.56)
+    for xv in ends:
         draw.square(CONT, xv, y_gate, 0.08)
-    draw.rect(M1, x + gates[0] - 0.13, y_gate - 0.13, x_gate + 0.15, y_gate + 0.13)
+    draw.rect(M1, min(ends) - (0.15 if mirror else 0.13), y_gate - 0.13,
+              max(ends) + (0.13 if mirror else 0.15), y_gate + 0.13)
     draw.square(CUTS[0][0], x_gate, y_gate, 0.095)
     draw.rect(M2, x_gate - 0.145, y_gate - 0.25, x_gate + 0.145, y_gate + 0.25)
-    terminals = [(source, x + strips[0], y_source), (drain, x + strips[1], y_drain),
+    riser = 4 if switch else 2
+    terminals = [(source, strips[0], y_source, 1, riser), (drain, strips[1], y_drain),
                  (gate, x_gate, y_gate)]
-    return terminals, x + width + DEVICE_GAP
+    return terminals, x_next
 
 
 def rppd(draw, x, y, end_a, end_b):
@@ -196,9 +222,9 @@ def rppd(draw, x, y, end_a, end_b):
     return terminals, x + 1.0 + DEVICE_GAP + 0.2
 
 
-def row_width(draw, model, devices):
+def row_width(draw, model, devices, switch=False):
     width = -DEVICE_GAP
-    for device in devices:
+    for k, device in enumerate(devices):
         if device[0] == "r":
             width += 1.2 + DEVICE_GAP
         else:
@@ -206,26 +232,37 @@ def row_width(draw, model, devices):
             cell = pcell(draw.library, kind, w=um(device[0] * device[2]), l=um(device[1]),
                          ng=str(device[2]))
             width += max(b[1][0] for b in boxes(cell, ACTIV)) + DEVICE_GAP
+            if switch:
+                width += SWITCH_REACH - 0.4 + (0.4 if k % 2 == 0 else 0.0)
     return width
 
 
-def mos_row(draw, y0, model, devices, well, right, lane=0):
+def mos_row(draw, y0, model, devices, well, right, lane=0, switch=False):
     """Devices side by side over a tap strip, ending at right; returns terminals and top.
+
+    In a switch row every pair of devices on one node faces outwards, gates at
+    both ends, so each node sees exactly its own two clocks and the P and N
+    nodes see the same neighbours. A vss line on Metal5 rises between the two
+    sources of a pair.
 
     A row that is not first in its band takes its tap to the spine on a Metal2
     lane above the strip, clear of the via of the row before it.
     """
     y = y0 + ROW_BASE
-    left = x = right - row_width(draw, model, devices)
+    left = x = right - row_width(draw, model, devices, switch)
     terminals = []
     tallest = 0.0
-    for device in devices:
+    for k, device in enumerate(devices):
         if device[0] == "r":
             found, x = rppd(draw, x, y, *device[1:])
             tallest = max(tallest, 7.0)
         else:
-            found, x = mos(draw, model, device[0], device[1], device[2], x, y, *device[3:])
+            found, x = mos(draw, model, device[0], device[1], device[2], x, y, *device[3:],
+                           switch=switch, mirror=switch and k % 2 == 0)
             tallest = max(tallest, device[0])
+            if switch and k % 2:
+                x_shield = (terminals[-3][1] + found[0][1]) / 2
+                found.append(("vss", x_shield, found[0][2], 4, 4, "shield"))
         terminals += found
     top = y + tallest + 0.8
 
@@ -255,19 +292,32 @@ def mos_row(draw, y0, model, devices, well, right, lane=0):
 # Channels of Metal4 tracks
 # ------------------------------------------------------------------------------
 
-TRACK_PITCH = 0.8
+TRACK_PITCH = 0.7
+
+
+def shielded(nets):
+    """Nets in order with a vss line on both sides of every guarded one."""
+    order = []
+    for net in nets:
+        if net in GUARDED:
+            if order and order[-1] != "vss":
+                order.append("vss")
+            order += [net, "vss"]
+        else:
+            order.append(net)
+    return order
 
 
 def track_order(nets):
-    """Summing and shared-plate nets first, each followed by a vss shield, clocks last."""
-    order = []
-    for net in SENSITIVE:
-        if net in nets:
-            order += [net, "vss"]
-    if not order:
-        order = ["vss"]
-    order += sorted(n for n in nets if n not in SENSITIVE + CLOCKS + ["vss"])
-    return order + [n for n in CLOCKS if n in nets]
+    """Clocks next to the devices, then shielded guarded nets, the rest last.
+
+    Clock stubs stay short this way, so they never run beside a plate or
+    refresh stub up through the channel.
+    """
+    order = [n for n in CLOCKS if n in nets] + ["vss"]
+    order += shielded([n for n in GUARDED if n in nets])
+    order += sorted(n for n in nets if n not in GUARDED + CLOCKS + ["vss"])
+    return order
 
 
 def channel_height(nets):
@@ -280,17 +330,20 @@ def channel(draw, y0, terminals, start_layer=1):
     y_track = {}
     for k, net in enumerate(order):
         y_track.setdefault(net, y0 + 0.5 + k * TRACK_PITCH)
+    y_last = y0 + 0.5 + (len(order) - 1) * TRACK_PITCH
     spans = defaultdict(list)
     for terminal in terminals:
         net, x, y = terminal[:3]
         layer = terminal[3] if len(terminal) > 3 else start_layer
+        riser = terminal[4] if len(terminal) > 4 else 2
         yt = y_track[net]
-        if layer < 2:
-            draw.stack(x, y, layer, 2, pad=0)
-        else:
-            draw.stack(x, y, 2, layer, pad=0)
-        draw.rect(M3, x - 0.145, min(y, yt) - 0.145, x + 0.145, max(y, yt) + 0.145)
-        draw.stack(x, yt, 2, 3, pad=0)
+        if terminal[-1] == "shield":
+            draw.rect(METALS[riser], x - 0.145, y - 0.145, x + 0.145, y_last + 0.145)
+            draw.stack(x, yt, 3, riser, pad=0)
+            continue
+        draw.stack(x, y, min(layer, riser), max(layer, riser), pad=0.4 if riser > 2 else 0)
+        draw.rect(METALS[riser], x - 0.145, min(y, yt) - 0.145, x + 0.145, max(y, yt) + 0.145)
+        draw.stack(x, yt, min(riser, 3), max(riser, 3), pad=0)
         spans[net].append(x)
     every = [t[1] for t in terminals]
     for k, net in enumerate(order):
@@ -350,7 +403,9 @@ def cap_array(draw, x0, y0, grid, exits, per_unit):
 
     A column holds one top-plate net, joined on TopMetal1, which leaves by a
     TopMetal2 spur at the end that exits[column] names. Bottom plates leave on
-    Metal4 pads, one per unit (per_unit) or one per column.
+    Metal4 pads, one per unit (per_unit) or one per column. The stubs of a
+    column's units run down side by side, so per_unit puts a vss stub between
+    every two of them.
     """
     unit = pcell(draw.library, "cmim", w="12.5u", l="12.5u")
     rows, cols = len(grid) + 2, len(grid[0]) + 2
@@ -390,7 +445,9 @@ def cap_array(draw, x0, y0, grid, exits, per_unit):
                 joined.append(M5)
             bridge(draw, x, y, joined)
             if per_unit:
-                terminals.append(bottom_terminal(draw, bottom_net, x + 0.7 + 0.8 * (r - 1), y - 0.3))
+                xs = x + 0.7 + 1.6 * (r - 1)
+                terminals.append(bottom_terminal(draw, bottom_net, xs, y - 0.3))
+                terminals.append(("vss", xs + 0.8, y - 0.3, 2))
             elif M5 not in joined:
                 terminals.append(bottom_terminal(draw, bottom_net, x + 1.0, y + UNIT + 0.3))
             if exits[c - 1] == "up" and TM1 not in joined:
@@ -435,8 +492,8 @@ def single_cap(draw, x, y, w, l, top_net, bottom_net, tab=True, offset=0.7):
 # Spine of Metal5 trunks
 # ------------------------------------------------------------------------------
 
-TRUNK_PITCH = 1.2
-SPINE_WIDTH = 67.0
+TRUNK_PITCH = 1.0
+SPINE_WIDTH = 72.0
 
 
 def spine(draw, x0, y_top):
@@ -445,26 +502,57 @@ def spine(draw, x0, y_top):
     Nets with lines from the capacitor side take the trunks nearest to it, so
     their Metal4 never crosses the stack of a net that only comes from the
     right. Clocks follow, and the summing and shared-plate nets come last, next
-    to the input pair, each with a vss trunk on both sides. Lines from the
-    right reach vss at the shield nearest to them. Tap strips on the right come
-    over on Metal2. Nets in one place only keep their track between its ends.
+    to the input pair. Every guarded net has a vss trunk on both sides. Each
+    vss line runs on to the farthest shield it can reach without meeting
+    another net's Metal4, so it keeps shielding the guarded lines on their way
+    across the spine. Tap strips on the right come over on Metal2. Nets in one
+    place only keep their track between its ends. Partners get trunks of the
+    same span, so their coupling to the shields matches.
     """
     points = draw.trunk_points
     shared = sorted(n for n, p in points.items() if len(p) > 1 or n in PORTS)
     from_left = [n for n in shared if n not in SENSITIVE + ["vss"]
                  and min(p[3] for p in points[n]) < x0]
-    order = ["vss"] + from_left + [n for n in CLOCKS if n in shared and n not in from_left]
-    order += [n for n in shared if n not in CLOCKS + SENSITIVE + from_left + ["vss"]]
-    order += ["vss"]
-    for net in SENSITIVE:
-        if net in shared:
-            order += [net, "vss"]
+    order = ["vss"] + shielded(from_left) + ["vss"]
+    order += [n for n in CLOCKS if n in shared and n not in from_left] + ["vss"]
+    order += shielded([n for n in shared if n not in CLOCKS + SENSITIVE + from_left + ["vss"]])
+    order += ["vss"] + shielded([n for n in SENSITIVE if n in shared])
+    order = [n for k, n in enumerate(order) if k == 0 or n != "vss" or order[k - 1] != "vss"]
     x_of = [(net, x0 + k * TRUNK_PITCH) for k, net in enumerate(order)]
     trunk = {}
     for net, x in x_of:
         trunk.setdefault(net, x)
-    vss_right = [x for net, x in x_of if net == "vss"][1]
+    vss_right = max(x for net, x in x_of if net == "vss" and x < trunk[SENSITIVE[0]])
+    vss_left = x_of[order.index(from_left[-1]) + 1][1] if from_left else x0
     y_low = min(p[0] for pts in points.values() for p in pts)
+
+    # Metal4 of every other net
+    blocked = []
+    for net, pts in points.items():
+        for y, layer, xa, xb in pts:
+            if net == "vss" or net not in trunk:
+                if layer == 3 and net != "vss":
+                    blocked.append((xa, y - 0.15, xb, y + 0.15))
+                continue
+            xt = trunk[net]
+            if layer == 3:
+                blocked.append((min(xt, xa) - 0.15, y - 0.15, max(xt, xb) + 0.15, y + 0.15))
+            if layer < 4:
+                blocked.append((xt - 0.25, y - 0.25, xt + 0.25, y + 0.25))
+
+    def clear(x_from, x_to, y):
+        return all(x_to + 0.22 <= b[0] or b[2] + 0.22 <= x_from or
+                   y + 0.47 <= b[1] or b[3] + 0.47 <= y for b in blocked)
+
+    def vss_trunk(y, layer, xa, xb):
+        shields = [x for net, x in x_of if net == "vss"]
+        if layer != 3:
+            return vss_right if xa > x0 else x0
+        if xa > x0:
+            fits = [x for x in shields if x < xa and clear(x - 0.25, xa, y)]
+            return min(fits) if fits else max(x for x in shields if x < xa)
+        fits = [x for x in shields if x <= vss_left and clear(xb, x + 0.25, y)]
+        return max(fits) if fits else x0
 
     for net, pts in points.items():
         for y, layer, xa, xb in pts:
@@ -473,7 +561,7 @@ def spine(draw, x0, y_top):
         if net not in trunk:
             continue
         for y, layer, xa, xb in pts:
-            xt = vss_right if net == "vss" and xa > x0 else trunk[net]
+            xt = vss_trunk(y, layer, xa, xb) if net == "vss" else trunk[net]
             width = max(0.3, MIN_WIDTH[layer])
             if xa > xt and layer == 0:
                 draw.stack(xa + 0.3, y, 0, 1)
@@ -487,6 +575,8 @@ def spine(draw, x0, y_top):
             elif layer > 4:
                 draw.stack(xt, y, 4, layer)
         ys = [p[0] for p in pts]
+        if PARTNERS.get(net) in trunk:
+            ys += [p[0] for p in points[PARTNERS[net]]]
         draw.rect(M5, xt - 0.25, min(ys) - 0.3, xt + 0.25, max(ys) + 0.3)
         if net in PORTS:
             draw.label(M5, xt, max(ys), net)
@@ -597,12 +687,16 @@ def input_grid():
 
 
 def odd_caps(draw, x, y_low, y_high, y_rn, y_rp):
-    """Non-unit parts of C32 and CD3, n side stacked up from y_low, p side down from y_high."""
+    """Non-unit parts of C32 and CD3, n side stacked up from y_low, p side down from y_high.
+
+    The bottom-plate stubs run down 3.6 um apart, wide enough that they need
+    no shield between them.
+    """
     terminals, right = [], x
     for k, name in enumerate(("c32", "da", "db")):
         w, l = EXTRA[name]
-        for side, y, y_bus, offset in ((N_SIDE, y_low + k * 13.0, y_rn, 0.7 + 0.8 * k),
-                                       (P_SIDE, y_high - l - k * 13.0, y_rp, 3.1 + 0.8 * k)):
+        for side, y, y_bus, offset in ((N_SIDE, y_low + k * 13.0, y_rn, 0.7 + 3.6 * k),
+                                       (P_SIDE, y_high - l - k * 13.0, y_rp, 11.5 + 3.6 * k)):
             top_net, bottom_net = side[name]
             terminals += single_cap(draw, x, y, w, l, top_net, bottom_net, False, offset)
             spur(draw, x + min(w / 2, 10.0), y + l / 2, y_bus)
@@ -615,9 +709,10 @@ def band(draw, y0, names, x_left, placed):
     terminals, top, x = [], y0, x_left
     for lane, name in enumerate(names):
         model, well, devices = ROWS[name]
-        width = row_width(draw, model, devices)
+        switch = name.startswith("switch")
+        width = row_width(draw, model, devices, switch)
         right = placed[ALIGN[name]] if name in ALIGN else x + width
-        found, row_top = mos_row(draw, y0, model, devices, well, right, lane)
+        found, row_top = mos_row(draw, y0, model, devices, well, right, lane, switch)
         placed[name] = right
         terminals += found
         top = max(top, row_top)
@@ -628,13 +723,26 @@ def band(draw, y0, names, x_left, placed):
 def build(out):
     draw = Drawing()
 
-    # integrating capacitors, lower left
+    # transistor bands right of the spine
     grid, exits = ci3_grid()
-    terminals, spurs, right, top = cap_array(draw, 0.0, 5.0, grid, exits, per_unit=False)
-    y_sump = top + 4.0
-    for net, x, y in spurs:
-        spur(draw, x, y, 1.0 if net == "sumn" else y_sump)
-    bus(draw, "sumn", 6, 1.0, 0.0, right)
+    right = (len(grid[0]) + 1) * PITCH + UNIT
+    x_spine = right + 5.0
+    x_right = x_spine + SPINE_WIDTH
+    placed = {}
+    y = 0.0
+    for names in BANDS:
+        terminals, top = band(draw, y + 1.0, names, x_right, placed)
+        y = channel(draw, top + 1.0, terminals)
+
+    # Integrating capacitors, lower left. Their channel must sit above the
+    # switch channels, because its lines cross the spine where the refresh
+    # and output lines from the right end at their trunks.
+    y_array = max(5.0, y - (len(grid) + 1) * PITCH - UNIT - 1.0)
+    terminals, spurs, right, top = cap_array(draw, 0.0, y_array, grid, exits, per_unit=False)
+    y_sump, y_sumn = top + 4.0, y_array - 4.0
+    for net, x, ys in spurs:
+        spur(draw, x, ys, y_sumn if net == "sumn" else y_sump)
+    bus(draw, "sumn", 6, y_sumn, 0.0, right)
     bus(draw, "sump", 6, y_sump, 0.0, right)
     y_channel = top + 2.5
 
@@ -654,15 +762,6 @@ def build(out):
                                 offset=0.7 + 6.0 * level)
     channel(draw, y_channel, terminals)
     y_left = y_caps + 58.0 + 49.0
-
-    # transistor bands right of the spine
-    x_spine = right + 5.0
-    x_right = x_spine + SPINE_WIDTH
-    placed = {}
-    y = 0.0
-    for names in BANDS:
-        terminals, top = band(draw, y + 1.0, names, x_right, placed)
-        y = channel(draw, top + 1.0, terminals)
 
     # input capacitors with their odd cells beside them, terminals down in a channel below
     grid, exits = input_grid()

@@ -280,7 +280,7 @@ def test_drawn_integrator_takes_its_net_loads(tmp_path, monkeypatch):
     models = loops.subckt_names(loops.CAPACITORS) + loops.subckt_names(loops.CAPACITOR_LOADS)
     integrator = loops.build_integrator("integ3", top, models)
     loads = {e.nodes[0]: e.params for e in integrator.circuit.elements if e.model == "cparasitic"}
-    assert loads["sump"] == ["c=200f"] and loads["cmc"] == ["c=112f"]
+    assert loads["sump"] == ["c=258f"] and loads["cmc"] == ["c=169f"]
 
     bad = tmp_path / "integ3_loads.spice"
     bad.write_text(".subckt integ3_loads\nxr sump vss rppd w=1u l=1u\n.ends integ3_loads\n")
