@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/morel_ladder.toml
 CORNER  ?= tt
 
-.PHONY: all build gmid capacitors layout extracted sim unit signoff test clean slice variant hd3-mismatch
+.PHONY: all build gmid capacitors layout extracted sim unit signoff test clean slice variant hd3-mismatch crossings
 
 all: build
 
@@ -86,3 +86,13 @@ variant: build
 # hd3 over eight mismatch samples at a cold corner: make hd3-mismatch CORNER=ss_cold
 hd3-mismatch: build
 	signoff sim $(CONFIG) hd3 --corner $(CORNER) --samples 8
+
+# each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := x_ss_cold_36 x_ff_hot_30 x_ss_bcs x_ff_wcs x_ss_cold_bcs
+crossings: build
+	for corner in $(CROSSINGS); do \
+	  for bench in clock tgate_ron bias_startup ota_fc_dc ota_ab_dc ota_ab_settle; do \
+	    signoff sim benches/crossings/blocks.toml $$bench --corner $$corner --samples 0; \
+	  done; \
+	  signoff sim benches/crossings/integ3.toml integ3_gain --corner $$corner; \
+	done

@@ -61,6 +61,7 @@ def write(name):
         "[library]", f"cells = {CELLS}", 'schematic = "circuits/{cell}.spice"',
         "[[cell]]", 'name = "integ3"', 'layout = "build/gds/integ3.gds"',
         'schematic = ["circuits/integ3.spice", "circuits/capacitors.spice"]',
+        'extracted = "build/extracted/integ3_merged.spice"',
         "[[bench]]", f'name = "{bench}"', f'deck = "build/variants/{name}/{bench}.sp"',
         f'post = "{post}"', "minutes = 300", ""]))
     return bench

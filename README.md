@@ -1,6 +1,6 @@
 # morel-ladder
 
-morel-ladder is a fully differential third-order switched-capacitor Butterworth lowpass filter for IHP SG13G2, built from sg13_hv transistors and cap_cmim capacitors only. It is the 20 kHz anti-alias and channel filter ahead of a sigma-delta ADC that samples at the filter's own 640 kHz clock, and it runs from 3.0 to 3.6 V over -40 to 125 C. Three parasitic-insensitive bottom-plate LDI integrators realize a doubly terminated ladder whose poles are set only by capacitor ratios and the clock. The first two integrators use folded-cascode OTAs. The last one uses a two-stage class-AB OTA, because its slewing and swing reach the output unfiltered and HD3 at full swing is the headline figure.
+morel-ladder is a fully differential third-order switched-capacitor Butterworth lowpass filter for IHP SG13G2, built from sg13_hv transistors and cap_cmim capacitors only. It is the 20 kHz anti-alias and channel filter ahead of a sigma-delta ADC that samples at the filter's own 640 kHz clock, and it runs from 3.0 to 3.6 V over -40 to 125 C. Three parasitic-insensitive bottom-plate LDI integrators realize a doubly terminated ladder whose poles are set only by capacitor ratios and the clock. The first two integrators use folded-cascode OTAs. The last one uses a two-stage class-AB OTA, because its slewing and swing reach the output unfiltered and HD3 at full swing is the headline figure. The last integrator is drawn (layout/integ3.py), and the filter is simulated with its extraction.
 
 ```
             1 kOhm/side
@@ -10,7 +10,7 @@ morel-ladder is a fully differential third-order switched-capacitor Butterworth 
                         | damped    |  V2   |           |  V3   | damped    |  2 pF/side
                         +-----------+       +-----------+       +-----------+  ADC sampling
    clk  --> clkgen --> p1 p1e p2 p2e and complements, to every switch
-   iref --> bias   --> vbn vbnc vbp vbpc vcm, to every OTA and CMFB
+   iref --> bias   --> vbn vbnc vbp vbpc to every OTA, vbcm vcm to every CMFB and switch
 ```
 
 ## 1 Results
@@ -41,9 +41,11 @@ The project's own rows on the blocks were met at every corner in the same run: c
 
 ## 2 Use
 
-`make sim` runs the whole filter at the typical corner and prints its gains. `make test` is what CI runs: it builds the gm/ID tables and the capacitor arrays from source, runs the unit tests, and then `signoff run signoff/morel_ladder.toml`.
+`make sim` runs the whole filter at the typical corner and prints its gains. `make test` is what CI runs: it builds the gm/ID tables, the capacitor arrays, the layout of integ3 and its extraction from source, runs the unit tests, and then `signoff run` on signoff/integ3.toml and on signoff/morel_ladder.toml.
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 and the IHP SG13G2 PDK under $PDK_ROOT. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, KLayout, Magic and Netgen, and the IHP SG13G2 PDK under $PDK_ROOT. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
+
+Runs too long for CI are make targets, recorded in doc/open_runs.rst: `make variant VARIANT=NAME` (the convergence run of hd3 and the ADC window runs of benches/variants.py), `make hd3-mismatch CORNER=ss_cold`, `make crossings` and `make slice`.
 
 ## 3 Layout of the repository
 
@@ -56,8 +58,9 @@ The table lists the folders.
 | design/ | gm/ID sweeps and the ladder coefficients |
 | measure/ | post-processing of the benches (sampling, DFT, settling) |
 | signoff/ | sign-off configuration, locked limits and the pending list |
+| layout/ | the gdstk script of integ3, its picture, and the merge of parallel fingers in its extraction |
 | tests/ | planted faults and test inputs |
-| doc/ | design review, simulation time, design notes and failures of each block |
+| doc/ | design review, simulation time, runs outside CI, design notes and failures of each block |
 
 ## 4 Block design
 
@@ -65,13 +68,14 @@ The table lists the blocks, each in its own file under circuits/, with the notes
 
 | Block | Design | Notes |
 |---|---|---|
-| bias | iref mirrored into unit devices, wide-swing cascode gates, vcm from four rhigh resistors with MIM decoupling | doc/notes/bias.md |
+| bias | iref mirrored into unit devices, wide-swing cascode gates, the CMFB reference vbcm from a copy of the vbn diode, vcm from two rhigh resistors with 2 x 9.6 pF | doc/notes/bias.md |
 | clkgen | two cross-coupled phase cells, early phase from inside each delay chain | doc/notes/clkgen.md |
 | tgate | minimum-length transmission gate, 1.5 um NMOS and 4 um PMOS | doc/notes/tgate.md |
 | ota_fc | folded cascode, NMOS input pair at gm/ID 21, half of each sink on cmc | doc/notes/ota_fc.md |
 | ota_ab | folded-cascode first stage, push-pull output, floating translinear class-AB control, Miller compensation with nulling resistors | doc/notes/ota_ab.md |
-| cmfb_sc | sense and refresh capacitors, refresh in p1, shared in p2 | doc/notes/ota_fc.md |
+| cmfb_sc | sense and refresh capacitors with their top plates on cmc and the refresh nodes, refresh in p1, shared in p2 | doc/notes/ota_fc.md |
 | integ1 to integ3, morel_ladder | wiring only, with the branch phases and polarities of the ladder | doc/notes/filter.md |
-| capacitors | unit arrays of 12.5 um cap_cmim cells, typed out by design/coefficients.py | |
+| capacitors | unit arrays of 12.5 um cap_cmim cells with one rectangular cell of one to two units for the non-integer part, typed out by design/coefficients.py with capacitor_loads.spice for the integrators that are not drawn | |
+| integ3 layout | common-centroid arrays with dummy rings, interdigitated OTA groups, shielded summing, plate and CMFB nets, 374 x 361 um | doc/integ3_layout.png |
 
 The ladder is a doubly terminated third-order Butterworth prototype prewarped by f_CT = (fs/pi) sin(pi f_SC/fs), with each termination split into a z^-1 half and a z^0 half that are wired with opposite polarity. The corner is then fitted to the exact sampled-data response, so the arrays give -3.010 dB at 20.0 kHz before any transistor is simulated.
