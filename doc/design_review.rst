@@ -35,7 +35,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - Translinear-loop mismatch at a cold corner moves OTA3's quiescent current and its output pole.
      - serious
      - Loop devices of about 24 um2 (NMOS) and 10 um2 or more (PMOS) at gm/ID near 18.
-     - The row pm_int3_mismatch (eight samples at ss_cold and ff_cold) and the project row ota3_quiescent on the quiescent current that the loops bench prints. The recorded mismatch run of the hd3 bench at both cold corners is not run yet.
+     - The row pm_int3_mismatch (eight samples at ss_cold and ff_cold) and the project row ota3_quiescent on the quiescent current that the loops bench prints. The mismatch run of the hd3 bench at both cold corners (make hd3-mismatch) timed out on a shared machine and is open (doc/open_runs.rst section 4).
    * - DR5
      - The run list does not fit 30 minutes on 8 cores.
      - serious
@@ -60,7 +60,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - Numerical error that scales with the signal does not show in a small-amplitude run.
      - minor
      - A full-amplitude convergence run at reltol 1e-5 and half the time step must agree within 1 dB on HD3 and 0.01 dB on the fundamental.
-     - Not run yet. Open.
+     - make variant VARIANT=convergence_hd3. Started, not finished (doc/open_runs.rst section 1). Open.
    * - DR10
      - The noise row must see the low MIM corner.
      - minor
@@ -75,7 +75,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - ADC switches timed loosely from clk can close while p2 still holds integ2 sampling V3, which dips V3 by charge sharing and stores the error in integ2.
      - serious
      - The ADC tracks from 15 ns after the rising clock edge, after p2 has fallen, to the falling edge, before p2 rises. One timing serves every bench (benches/stimulus.spice).
-     - Every whole-filter bench. Runs at the window's limits are open.
+     - Every whole-filter bench, and the tones and hd3 runs at the window's earliest and latest edges at tt (doc/open_runs.rst section 2).
    * - R2
      - A signed model-minus-transistor difference passes any negative error under a lone maximum.
      - serious
