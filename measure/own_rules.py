@@ -208,13 +208,53 @@ def measure(path, cell_name):
     return figures, lu_b + wide
 
 
+def subckt_ports(path, cell_name):
+    """Ports of .subckt cell_name in a SPICE netlist, continuation lines joined."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read netlist {path}: {error}") from error
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        tokens = line.split()
+        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1] == cell_name:
+            return [token for token in tokens[2:] if "=" not in token]
+    raise MeasureError(f"netlist {path} holds no .subckt {cell_name}")
+
+
+def unlabelled_ports(path, cell_name, netlist):
+    """Ports of the cell's netlist with no label in the drawn top cell."""
+    try:
+        library = gdstk.read_gds(path)
+    except Exception as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    cells = {cell.name: cell for cell in library.cells}
+    if cell_name not in cells:
+        raise MeasureError(f"{path} holds no cell {cell_name}")
+    texts = {label.text for label in cells[cell_name].labels}
+    return [port for port in subckt_ports(netlist, cell_name) if port not in texts]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.own_rules")
     parser.add_argument("gds")
     parser.add_argument("--cell", default="integ3")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="netlist whose ports must be labelled in the top cell")
     arguments = parser.parse_args(argv)
     try:
         figures, violations = measure(arguments.gds, arguments.cell)
+        if arguments.netlist:
+            missing = unlabelled_ports(arguments.gds, arguments.cell, arguments.netlist)
+            violations += [f"port {port} has no label in the top cell" for port in missing]
+            figures["own_rules_unlabelled_ports"] = len(missing)
+            figures["own_rules_violations"] += len(missing)
     except MeasureError as error:
         print(f"own_rules: {error}", file=sys.stderr)
         return 1

@@ -6,6 +6,7 @@ import random
 import subprocess
 import sys
 
+import gdstk
 import pytest
 
 from measure import own_rules
@@ -138,3 +139,37 @@ def test_module_command(tmp_path):
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert done.stdout == ""
+
+
+def labelled_case(path, labels):
+    cases.write_case(path, cases.n_plus_beside_tie(15.0))
+    library = gdstk.read_gds(str(path))
+    top = next(cell for cell in library.cells if cell.name == "integ3")
+    for text in labels:
+        top.add(gdstk.Label(text, (0, 0), layer=67, texttype=25))
+    library.write_gds(str(path))
+
+
+def test_ports_of_the_netlist_must_be_labelled(tmp_path, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt integ3 vdd vss\n+ outp outn\n.ends integ3\n")
+    path = tmp_path / "case.gds"
+    labelled_case(path, ["vdd", "vss", "outp"])
+    assert own_rules.main([str(path), "--netlist", str(netlist)]) == 0
+    out = capsys.readouterr()
+    assert "own_rules_unlabelled_ports = 1" in out.out
+    assert "own_rules_violations = 1" in out.out
+    assert "port outn has no label" in out.err
+
+    labelled_case(path, ["vdd", "vss", "outp", "outn"])
+    assert own_rules.main([str(path), "--netlist", str(netlist)]) == 0
+    assert "own_rules_violations = 0" in capsys.readouterr().out
+
+
+def test_netlist_without_the_cell_fails(tmp_path, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\n.ends other\n")
+    path = tmp_path / "case.gds"
+    labelled_case(path, ["a"])
+    assert own_rules.main([str(path), "--netlist", str(netlist)]) == 1
+    assert "=" not in capsys.readouterr().out
