@@ -104,3 +104,5 @@ The table lists the whole sign-off runs made so far, each on this machine's eigh
      - alone on the machine, with mismatch samples of the loops bench measuring integ3 only; verdict SIGNOFF OPEN
 
 The run took 33 minutes for the first two waves of whole-filter runs (twelve tones and four hd3 runs), about 10 minutes for the twenty runs of the loops bench (four corners and sixteen mismatch samples, each with up to two ngspice processes), and then about 20 minutes for the startup and supply runs, which started last. The first run was over both the 30-minute aim and the 60-minute cap. The clean-clone CI run fits the cap but not the aim, which stands as the item ci_time in signoff/pending. Since that run, mismatch samples of the loops bench measure only the class-AB integrator, which removes about two thirds of their cost.
+
+A clean-clone `bash .ci/run` of the drawn core was started at 10:00 UTC on 2026-12-24 and stopped unfinished when the session ended. Its integ3 sign-off ended SIGNOFF FAIL after 15 minutes, because the own_rules bench did not read $SIGNOFF_NETLIST, which sign-off requires of a command bench, and the planted layout fault could therefore catch nothing. The bench now reads the netlist and counts the ports that have no label in the drawn top cell. The filter's sign-off had not finished when the run was stopped, so no wall time of a complete run with the drawn core is recorded, and ci_time keeps the last measured figure.

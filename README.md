@@ -15,7 +15,9 @@ morel-ladder is a fully differential third-order switched-capacitor Butterworth 
 
 ## 1 Results
 
-The table gives the worst figure of each row over its corners (tt, ss_hot, ss_cold, ff_cold) from the first complete sign-off run, `signoff run signoff/morel_ladder.toml`, which took 68.6 minutes and ended at 00:57 on 2026-12-24 (report in build/signoff/morel_ladder). Every figure comes from the schematic: every analog block is sg13_hv transistors, kit resistors and cap_cmim capacitors, with estimated wire and bottom-plate loads, and no layout is extracted yet. The model of errors and noise is not built, so its rows are open. Rows that are not met stand in signoff/pending.
+Since the table below was made, integ3 has been drawn and the filter simulates its extraction. No whole sign-off run has been completed with the drawn core yet. In the clean-clone CI run started at 10:00 UTC on 2026-12-24 (stopped unfinished, doc/simulation_time.rst), the benches that had finished by 10:40 read, with the extracted integ3, a 20 kHz gain of -3.0100 to -3.0107 dB at the four corners and -3.0050 to -3.0155 dB over the eight mismatch samples (limit -3.25 to -2.75 dB), and HD3 of -109.1, -101.7, -115.9 and -105.7 dBc at ff_cold, ss_cold, ss_hot and tt (limit -66 dBc). Those rows were not judged by a finished sign-off run. The single runs at tt with the extracted integ3 (07:22 to 07:48 UTC on 2026-12-24, `signoff sim signoff/morel_ladder.toml BENCH --corner tt`) read a 20 kHz gain of -3.0102 dB, 0.0027 dB at 5 kHz, 18.054 dB of attenuation at 40 kHz, HD3 of -105.67 dBc, a start-up settling of 41.4 us, and a 20 kHz gain 0.0025 dB from the reference after the overload (row overload_recovery, at most 0.05 dB), which also read 0.0025 dB at ff_cold and ss_hot. integ3 alone passes DRC and LVS, and its settled DC gain is 0.059% from C32 / (2 CD3) at tt and within 0.08% at the five crossing corners (extracted).
+
+The table gives the worst figure of each row over its corners (tt, ss_hot, ss_cold, ff_cold) from the first complete sign-off run, before integ3 was drawn, `signoff run signoff/morel_ladder.toml`, which took 68.6 minutes and ended at 00:57 on 2026-12-24 (report in build/signoff/morel_ladder). Every figure comes from the schematic: every analog block is sg13_hv transistors, kit resistors and cap_cmim capacitors, with estimated wire and bottom-plate loads, and no layout is extracted yet. The model of errors and noise is not built, so its rows are open. Rows that are not met stand in signoff/pending.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
