@@ -12,26 +12,29 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
+
+
+def track(delay, width):
+    """Stimulus edits that move the ADC's track window: start delay and high width."""
+    levels = [(r"0 \{vdd\}", "0 {vdd}"), (r"\{vdd\} 0", "{vdd} 0")]
+    return [(rf"pulse\({pattern} 15n 2n 2n \{{half - 19n\}}", f"pulse({level} {delay} 2n 2n {{half - {width}}}")
+            for pattern, level in levels]
+
+
+SPECTRUM = "python3 -m measure.spectrum "
+FINER_STEP = [(r"^tran 10n (\S+) (\S+) 20n uic", r"tran 5n \1 \2 10n uic")]
+
 # name: bench, post, deck edits, stimulus edits
 VARIANTS = {
     # full amplitude at a tenth of the tolerance and half the step
-    "convergence_hd3": ("hd3", "python3 -m measure.spectrum hd3",
-                        [(r"reltol=1e-4", "reltol=1e-5"),
-                         (r"^tran 10n (\S+) (\S+) 20n uic", r"tran 5n \1 \2 10n uic")], []),
+    "convergence_hd3": ("hd3", SPECTRUM + "hd3", [(r"reltol=1e-4", "reltol=1e-5"), *FINER_STEP], []),
     # ADC tracking from 12 ns after the rising edge, as soon as p2 has fallen at ss_hot
-    "adc_early_tones": ("tones", "python3 -m measure.spectrum tones", [],
-                        [(r"pulse\(0 \{vdd\} 15n 2n 2n \{half - 19n\}", "pulse(0 {vdd} 12n 2n 2n {half - 16n}"),
-                         (r"pulse\(\{vdd\} 0 15n 2n 2n \{half - 19n\}", "pulse({vdd} 0 12n 2n 2n {half - 16n}")]),
-    "adc_early_hd3": ("hd3", "python3 -m measure.spectrum hd3", [],
-                      [(r"pulse\(0 \{vdd\} 15n 2n 2n \{half - 19n\}", "pulse(0 {vdd} 12n 2n 2n {half - 16n}"),
-                       (r"pulse\(\{vdd\} 0 15n 2n 2n \{half - 19n\}", "pulse({vdd} 0 12n 2n 2n {half - 16n}")]),
-    # ADC opening 7 ns after the falling edge, before p2 rises at ff_cold
-    "adc_late_tones": ("tones", "python3 -m measure.spectrum tones", [],
-                       [(r"pulse\(0 \{vdd\} 15n 2n 2n \{half - 19n\}", "pulse(0 {vdd} 15n 2n 2n {half - 12n}"),
-                        (r"pulse\(\{vdd\} 0 15n 2n 2n \{half - 19n\}", "pulse({vdd} 0 15n 2n 2n {half - 12n}")]),
-    "adc_late_hd3": ("hd3", "python3 -m measure.spectrum hd3", [],
-                     [(r"pulse\(0 \{vdd\} 15n 2n 2n \{half - 19n\}", "pulse(0 {vdd} 15n 2n 2n {half - 12n}"),
-                      (r"pulse\(\{vdd\} 0 15n 2n 2n \{half - 19n\}", "pulse({vdd} 0 15n 2n 2n {half - 12n}")]),
+    "adc_early_tones": ("tones", SPECTRUM + "tones", [], track("12n", "16n")),
+    "adc_early_hd3": ("hd3", SPECTRUM + "hd3", [], track("12n", "16n")),
+    # ADC opening 7 ns after the falling edge, before p2 rises at ff_cold; the
+    # tones run stopped with "timestep too small" at a 20 ns step and runs at 10 ns
+    "adc_late_tones": ("tones", SPECTRUM + "tones", FINER_STEP, track("15n", "12n")),
+    "adc_late_hd3": ("hd3", SPECTRUM + "hd3", [], track("15n", "12n")),
 }
 
 CELLS = '["bias", "clkgen", "tgate", "ota_fc", "ota_ab", "cmfb_sc"]'
