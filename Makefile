@@ -6,7 +6,8 @@ PYTHON  ?= python3
 CONFIG  := signoff/morel_ladder.toml
 CORNER  ?= tt
 
-.PHONY: all build gmid capacitors layout extracted sim unit signoff test clean slice variant hd3-mismatch crossings
+.PHONY: all build gmid capacitors layout extracted sim unit signoff test clean slice variant hd3-mismatch \
+        crossings response plots
 
 all: build
 
@@ -83,6 +84,13 @@ variant: build
 	bench=$$($(PYTHON) benches/variants.py $(VARIANT)) && \
 	  signoff sim build/variants/$(VARIANT)/run.toml $$bench --corner $(CORNER) --samples 0
 
+# 13 small tones from 5 to 160 kHz at once: make response CORNER=tt. Unlike
+# variant, it does not run build first but takes the layout and extraction of
+# integ3 as they are, so that it can run in a copy of a built tree.
+response: build/gds/integ3.gds build/extracted/integ3_merged.spice
+	bench=$$($(PYTHON) benches/variants.py response) && \
+	  signoff sim build/variants/response/run.toml $$bench --corner $(CORNER) --samples 0
+
 # hd3 over eight mismatch samples at a cold corner: make hd3-mismatch CORNER=ss_cold
 hd3-mismatch: build
 	signoff sim $(CONFIG) hd3 --corner $(CORNER) --samples 8
@@ -96,3 +104,13 @@ crossings: build
 	  done; \
 	  signoff sim benches/crossings/integ3.toml integ3_gain --corner $$corner; \
 	done
+
+# ------------------------------------------------------------------------------
+# Datasheet plots from the recorded runs in doc/data
+# ------------------------------------------------------------------------------
+
+# noise.png only once the model's noise.csv is in doc/data
+plots:
+	$(PYTHON) doc/plots.py doc --response doc/data/response_tt.csv \
+	  --hd3 doc/data/hd3_tt.dat --startup doc/data/startup_tt.dat \
+	  $(if $(wildcard doc/data/noise.csv),--noise doc/data/noise.csv)

@@ -11,7 +11,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
+from measure import response
 
 
 def track(delay, width):
@@ -20,6 +22,30 @@ def track(delay, width):
     return [(rf"pulse\({pattern} 15n 2n 2n \{{half - 19n\}}", f"pulse({level} {delay} 2n 2n {{half - {width}}}")
             for pattern, level in levels]
 
+
+def chain(side, sign):
+    """Tone sources in series from vss to the tone node of one side."""
+    half = sign * response.AMPLITUDE / 2
+    nodes = ["vss", *(f"sin{side}{k}" for k in range(1, len(response.BINS))), f"tone{side}"]
+    lines = []
+    for k, index in enumerate(response.BINS):
+        name = f"vin{side}" if k == 0 else f"vin{side}{k + 1}"
+        source = "dc {vcm_in} sin({vcm_in}" if k == 0 else "sin(0"
+        frequency = f"{{{index} * fclk / {response.SAMPLES}}}"
+        lines.append(f"{name} {nodes[k + 1]} {nodes[k]} {source} {half:g} {frequency})")
+    return lines
+
+
+RESPONSE_SOURCES = "\n".join([
+    f"* {len(response.BINS)} tones of {response.AMPLITUDE * 1e3:g} mV peak differential "
+    "through 1 kOhm a side", *chain("p", 1), *chain("n", -1)])
+
+RESPONSE = [
+    (r"^morel_ladder tones: .*$", "morel_ladder response: small tones from 5 to 160 kHz at once"),
+    (r"^\* tones\.sp  .*$", "* response.sp  frequency response from many small tones"),
+    (r"(?s)^\* three tones .*?^vinn3 [^\n]*$", RESPONSE_SOURCES),
+    (r"^wrdata tones\.dat", "wrdata response.dat"),
+]
 
 SPECTRUM = "python3 -m measure.spectrum "
 FINER_STEP = [(r"^tran 10n (\S+) (\S+) 20n uic", r"tran 5n \1 \2 10n uic")]
@@ -35,7 +61,12 @@ VARIANTS = {
     # tones run stopped with "timestep too small" at a 20 ns step and runs at 10 ns
     "adc_late_tones": ("tones", SPECTRUM + "tones", FINER_STEP, track("15n", "12n")),
     "adc_late_hd3": ("hd3", SPECTRUM + "hd3", [], track("15n", "12n")),
+    # the tones bench with 13 tones of 10 mV, for the transistors' frequency response
+    "response": ("response", "python3 -m measure.response", RESPONSE, []),
 }
+
+# benches that are a changed copy of another bench's deck
+SOURCES = {"response": "tones"}
 
 CELLS = '["bias", "clkgen", "tgate", "ota_fc", "ota_ab", "cmfb_sc"]'
 
@@ -52,7 +83,8 @@ def write(name):
     bench, post, deck_edits, stimulus_edits = VARIANTS[name]
     folder = ROOT / "build" / "variants" / name
     folder.mkdir(parents=True, exist_ok=True)
-    deck = edit((ROOT / "benches" / f"{bench}.sp").read_text(), deck_edits, bench)
+    source = SOURCES.get(bench, bench)
+    deck = edit((ROOT / "benches" / f"{source}.sp").read_text(), deck_edits, source)
     if stimulus_edits:
         stimulus = edit((ROOT / "benches" / "stimulus.spice").read_text(), stimulus_edits, "stimulus")
         (folder / "stimulus.spice").write_text(stimulus)

@@ -20,7 +20,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - Both damping halves netlisted alike cancel the termination, and the filter reads +25 dB at 1 kHz.
      - serious
      - Each branch has its sampling phase, delivery phase and wiring. The z^-1 half is crossed and the z^0 half straight in integ1 and integ3.
-     - design/test_coefficients.py (a reversed half leaves the filter undamped) and the tones bench at tt. The model test with a reversed half is open, because the model is not built.
+     - design/test_coefficients.py (a reversed half leaves the filter undamped) and the tones bench at tt. model/test_ladder.py requires the model to refuse a reversed half of integ3 and, with its check set aside, to miss the specification's response.
    * - DR2
      - The loops bench has no valid operating point, because the summing and CMFB control nodes float at DC, so a phase margin read at a rail passes falsely.
      - serious
@@ -35,7 +35,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - Translinear-loop mismatch at a cold corner moves OTA3's quiescent current and its output pole.
      - serious
      - Loop devices of about 24 um2 (NMOS) and 10 um2 or more (PMOS) at gm/ID near 18.
-     - The row pm_int3_mismatch (eight samples at ss_cold and ff_cold) and the project row ota3_quiescent on the quiescent current that the loops bench prints. The mismatch run of the hd3 bench at both cold corners (make hd3-mismatch) timed out on a shared machine and is open (doc/open_runs.rst section 4).
+     - The row pm_int3_mismatch (eight samples at ss_cold and ff_cold) and the project row ota3_quiescent on the quiescent current that the loops bench prints. The mismatch run of the hd3 bench at both cold corners (make hd3-mismatch, doc/open_runs.rst section 4) read -99.76 dBc at worst in 15 of 16 samples. One ff_cold sample gave no figure, because its output common mode sat 20.9 mV from vcm against the bench's 20 mV window, and that miss stays open.
    * - DR5
      - The run list does not fit 30 minutes on 8 cores.
      - serious
@@ -50,22 +50,22 @@ The plan was reviewed before design work by readers who had only the requirement
      - OTA noise integrated to 20 kHz without folding reads a ninth of the sampled noise power.
      - minor
      - The model folds white OTA noise over 0 to fs/2.
-     - The model, which is not built. Open.
+     - model/ladder.py takes a sample of variance S (pi/2) fc in each phase, white over 0 to fs/2, and flicker noise in band. model/test_ladder.py works one damped integrator with a white-noise OTA by hand and requires the model's figure within 0.1% of it and more than 9 times the unfolded power.
    * - DR8
      - HD3 summed in power underrates the second integrator, whose errors reach the output with 0.95 dB of loss at 30 kHz.
      - minor
      - HD3 budget in amplitude, OTA2 held to 80 dB, and HD3 of the V2 samples reported.
-     - hd3_v2_dbc beside hd3_dbc in the hd3 bench. The model's attribution to each OTA is open.
+     - hd3_v2_dbc beside hd3_dbc in the hd3 bench, and the model bench's hd3_int1_dbc to hd3_int3_dbc, each from a run with that OTA's curvature and slewing alone. model/test_ladder.py requires the whole figure to be no more than the amplitude sum of the parts.
    * - DR9
      - Numerical error that scales with the signal does not show in a small-amplitude run.
      - minor
      - A full-amplitude convergence run at reltol 1e-5 and half the time step must agree within 1 dB on HD3 and 0.01 dB on the fundamental.
-     - make variant VARIANT=convergence_hd3. Started, not finished (doc/open_runs.rst section 1). Open.
+     - make variant VARIANT=convergence_hd3 at tt: HD3 0.73 dB and the fundamental 0.0001 dB from the CI settings (doc/open_runs.rst section 1). Met at tt; the other corners were not run.
    * - DR10
      - The noise row must see the low MIM corner.
      - minor
      - The model takes capacitance at the corner's MIM density.
-     - The model, which is not built. Open.
+     - The model bench measures a cap_cmim unit at the corner and temperature and scales every MIM capacitor by it (mim_scale_pct), and the noise row runs at 125 C at every corner, ff_cold with the low MIM among them. model/test_ladder.py requires kT/C to rise as 1 / sqrt(0.9) at 0.9 times the density.
    * - DR11
      - Transient benches measured before the common mode has settled.
      - minor
@@ -80,7 +80,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - A signed model-minus-transistor difference passes any negative error under a lone maximum.
      - serious
      - gain_20k_delta_db is the absolute difference, tested with the model above and below the transistors by more than 0.13 dB.
-     - The agreement bench, which is not built. Open.
+     - The agreement bench (model/agreement.py) prints the absolute difference of its own tones transient and the model at the same corner. model/test_agreement.py requires a model 0.2 dB above and 0.2 dB below the transistors to fail.
 
 2 Review of the first landing
 =============================

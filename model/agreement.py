@@ -1,0 +1,56 @@
+# ==============================================================================
+# agreement.py  model against one whole-filter transient at 20 kHz
+# ==============================================================================
+"""`python3 -m model.agreement` runs its own tones transient of the whole
+filter and the model at the same corner, side by side, and prints both 20 kHz
+gains and the absolute difference. It exits non-zero, printing no figure,
+when either fails.
+"""
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from measure import spectrum
+from measure.loops import ROOT, Runner, SimulationError, environment_path
+from measure.overload import deck_text
+from measure.spectrum import MeasureError
+from model.__main__ import environment_float, evaluate
+from model.circuit import ModelError
+
+TONES = ROOT / "benches" / "tones.sp"
+
+
+def figures(model_db, transistor_db):
+    """The absolute difference, so that a model above or below fails alike."""
+    return {
+        "gain_20k_model_db": model_db,
+        "gain_20k_transistor_db": transistor_db,
+        "gain_20k_delta_db": abs(model_db - transistor_db),
+    }
+
+
+def transistors(header, netlist, folder):
+    Runner(workers=1).run(folder / "tones", deck_text(TONES, header, netlist))
+    return spectrum.measure("tones", str(folder / "tones"), environment_float("SIGNOFF_FCLK"))
+
+
+def main():
+    try:
+        header, netlist = environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST")
+        folder = environment_path("SIGNOFF_DIR")
+        fclk, temp_c = environment_float("SIGNOFF_FCLK"), environment_float("SIGNOFF_TEMP")
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            run = pool.submit(transistors, header, netlist, folder)
+            model = evaluate(header, netlist, folder / "model", fclk, temp_c)
+            measured = run.result()
+    except (ModelError, MeasureError, SimulationError) as error:
+        print(f"agreement: {error}", file=sys.stderr)
+        return 1
+    result = figures(model.figures["gain_20k_db"], measured["gain_20k_db"])
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

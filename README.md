@@ -15,27 +15,27 @@ morel-ladder is a fully differential third-order switched-capacitor Butterworth 
 
 ## 1 Results
 
-Since the table below was made, integ3 has been drawn and the filter simulates its extraction. No whole sign-off run has been completed with the drawn core yet. In the clean-clone CI run started at 10:00 UTC on 2026-12-24 (stopped unfinished, doc/simulation_time.rst), the benches that had finished by 10:40 read, with the extracted integ3, a 20 kHz gain of -3.0100 to -3.0107 dB at the four corners and -3.0050 to -3.0155 dB over the eight mismatch samples (limit -3.25 to -2.75 dB), and HD3 of -109.1, -101.7, -115.9 and -105.7 dBc at ff_cold, ss_cold, ss_hot and tt (limit -66 dBc). Those rows were not judged by a finished sign-off run. The single runs at tt with the extracted integ3 (07:22 to 07:48 UTC on 2026-12-24, `signoff sim signoff/morel_ladder.toml BENCH --corner tt`) read a 20 kHz gain of -3.0102 dB, 0.0027 dB at 5 kHz, 18.054 dB of attenuation at 40 kHz, HD3 of -105.67 dBc, a start-up settling of 41.4 us, and a 20 kHz gain 0.0025 dB from the reference after the overload (row overload_recovery, at most 0.05 dB), which also read 0.0025 dB at ff_cold and ss_hot. integ3 alone passes DRC and LVS, and its settled DC gain is 0.059% from C32 / (2 CD3) at tt and within 0.08% at the five crossing corners (extracted).
+The table gives the worst figure of each row of the specification over its corners (tt, ss_hot, ss_cold, ff_cold), with the run that made it and whether it comes from the schematic, the extracted integ3, or the model. The runs are named as follows. "Sign-off 00:57" is the first complete `signoff run signoff/morel_ladder.toml` (68.6 minutes, ended 00:57 UTC on 2026-12-24), with every block from its schematic, before integ3 was drawn. "CI 10:00" is a clean-clone CI run started at 10:00 UTC on 2026-12-24 with the extracted integ3, stopped unfinished, whose tones and hd3 runs had finished. "tt runs" are single runs with `signoff sim signoff/morel_ladder.toml BENCH --corner tt` from 07:22 to 07:48 UTC on 2026-12-24 with the extracted integ3. "Model 15:21" is `signoff sim signoff/morel_ladder.toml model --corner tt,ss_hot,ss_cold,ff_cold` (15:21 UTC on 2026-12-24), and "agreement 14:58" the agreement bench at tt. The landing CI of the drawn core passed in 84.4 minutes, but its log was not kept, so none of its figures are quoted. The datasheet is doc/datasheet.md. Rows that are not met stand in signoff/pending.
 
-The table gives the worst figure of each row over its corners (tt, ss_hot, ss_cold, ff_cold) from the first complete sign-off run, before integ3 was drawn, `signoff run signoff/morel_ladder.toml`, which took 68.6 minutes and ended at 00:57 on 2026-12-24 (report in build/signoff/morel_ladder). Every figure comes from the schematic: every analog block is sg13_hv transistors, kit resistors and cap_cmim capacitors, with estimated wire and bottom-plate loads, and no layout is extracted yet. The model of errors and noise is not built, so its rows are open. Rows that are not met stand in signoff/pending.
-
-| Row | Limit | Worst | At | Status |
+| Row | Limit | Worst | At | Source and run |
 |---|---|---|---|---|
-| Gain at 20.0 kHz, typical corner alone | -3.25 to -2.75 dB | -3.012 dB | tt | met, schematic |
-| Gain at 20.0 kHz, every corner | -3.25 to -2.75 dB | -3.013 dB | ff_cold | met, schematic |
-| Gain at 20.0 kHz, 8 mismatch samples | -3.25 to -2.75 dB | -3.019 dB | tt sample 8 | met, schematic |
-| Gain at 5 kHz | -0.15 to 0.15 dB | -0.002 dB | ff_cold | met, schematic |
-| Attenuation at 40 kHz | at least 17 dB | 18.045 dB | ff_cold | met, schematic |
-| HD3, 10 kHz at 2 Vpp differential | at most -66 dBc | -104.7 dBc | ss_cold | met, schematic |
-| HD3, stretch | at most -80 dBc | -104.7 dBc | ss_cold | met, schematic |
-| In-band noise to 20 kHz at 125 C | at most 90 uVrms | | | open, model not built |
-| Phase margin, integ1, differential and common mode | at least 55 deg | 82.9 and 94.9 deg | ff_cold, ss_cold | met, schematic |
-| Phase margin, integ2, differential and common mode | at least 55 deg | 66.0 and 84.4 deg | ff_cold | met, schematic |
-| Phase margin, integ3, differential and common mode | at least 55 deg | 75.7 and 70.0 deg | ss_hot, ff_cold | met, schematic |
-| Phase margin, integ3, 8 mismatch samples at each cold corner | at least 55 deg | 77.5 deg in the 12 samples that ran | ss_cold, ff_cold | not measured in this run, see below |
-| Supply current, 3.3 V, 27 C | at most 300 uA | 237.7 uA | tt | met, schematic |
-| Start-up settling | at most 200 us | 58.6 us | ss_cold | met, schematic |
-| Model against transistors at 20 kHz | at most 0.13 dB | | | open, model not built |
+| Gain at 20.0 kHz, typical corner alone | -3.25 to -2.75 dB | -3.010 dB | tt | extracted, tt runs |
+| Gain at 20.0 kHz, every corner | -3.25 to -2.75 dB | -3.011 dB | | extracted, CI 10:00 |
+| Gain at 20.0 kHz, 8 mismatch samples | -3.25 to -2.75 dB | -3.016 dB | tt | extracted, CI 10:00 |
+| Gain at 5 kHz | -0.15 to 0.15 dB | -0.002 dB | ff_cold | schematic, sign-off 00:57 (0.003 dB at tt extracted) |
+| Attenuation at 40 kHz | at least 17 dB | 18.045 dB | ff_cold | schematic, sign-off 00:57 (18.054 dB at tt extracted) |
+| HD3, 10 kHz at 2 Vpp differential | at most -66 dBc | -101.7 dBc | ss_cold | extracted, CI 10:00 |
+| HD3, stretch | at most -80 dBc | -101.7 dBc | ss_cold | extracted, CI 10:00 |
+| In-band noise to 20 kHz at 125 C | at most 90 uVrms | 84.4 uVrms | ff_cold (low MIM) | model, estimate, model 15:21 |
+| In-band noise, stretch | at most 50 uVrms | 84.4 uVrms | ff_cold | model, estimate, model 15:21; missed, printed only |
+| Model against transistors at 20 kHz | at most 0.13 dB | 0.0004 dB | tt | model and extracted, agreement 14:58; other corners in CI |
+| Phase margin, integ1, differential and common mode | at least 55 deg | 82.9 and 94.9 deg | ff_cold, ss_cold | schematic, sign-off 00:57 |
+| Phase margin, integ2, differential and common mode | at least 55 deg | 66.0 and 84.4 deg | ff_cold | schematic, sign-off 00:57 |
+| Phase margin, integ3, differential and common mode | at least 55 deg | 75.7 and 70.0 deg | ss_hot, ff_cold | schematic, sign-off 00:57 |
+| Supply current, 3.3 V, 27 C | at most 300 uA | 237.7 uA | tt | schematic, sign-off 00:57 |
+| Start-up settling | at most 200 us | 58.6 us | ss_cold | schematic, sign-off 00:57 (41.4 us at tt extracted) |
+
+The model's own row, model_gain_20k (its 20 kHz gain at 125 C within the specification's window), read -3.0101 to -3.0100 dB at the four corners in model 15:21, and -3.3454 dB at ss_hot with the planted model fault applied by hand (doc/notes/model.md). The noise estimate splits into 54 to 60 uVrms of kT/C, 38 to 40 uVrms of folded OTA thermal noise and 44 to 48 uVrms of OTA flicker noise from 1 Hz, and the model attributes HD3 mostly to OTA2 (-126 dBc at ss with 125 C against -138 dBc for OTA1 and -148 dBc for OTA3). The transistors' HD3 is about 20 dB worse than the model's. The model leaves out the switches' signal-dependent on-resistance and charge injection and the ADC's kick in the hold phase, so it gives only the OTAs' share, and which of the left-out sources sets the transistors' figure has not been traced.
 
 Four of the sixteen mismatch runs of the loops bench stopped at the operating-point check of integ2, which no mismatch row judges, so the class-AB row was not measured in that run. The bench now measures only integ3 in a mismatch sample. The settling of the class-AB integrator (project row ota3_settling, at most 335 uV) was not measured at ss_cold in that run, because the bench's reference input had no pin capacitance. With that mended, `signoff sim` read 0.5 uV at ss_cold and 5.8 uV at tt. The planted common-mode fault was not caught at ss_hot in that run, because the cmc sweep of ota_ab_dc read one point past the end of its vector, and that bench now reads its last point.
 
@@ -47,7 +47,9 @@ The project's own rows on the blocks were met at every corner in the same run: c
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, KLayout, Magic and Netgen, and the IHP SG13G2 PDK under $PDK_ROOT. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
 
-Runs too long for CI are make targets, recorded in doc/open_runs.rst: `make variant VARIANT=NAME` (the convergence run of hd3 and the ADC window runs of benches/variants.py), `make hd3-mismatch CORNER=ss_cold`, `make crossings` and `make slice`.
+Runs too long for CI are make targets, recorded in doc/open_runs.rst: `make variant VARIANT=NAME` (the convergence run of hd3 and the ADC window runs of benches/variants.py), `make response` (the frequency response from 13 tones at once), `make hd3-mismatch CORNER=ss_cold`, `make crossings` and `make slice`. `make plots` draws the datasheet's curves from the recorded runs in doc/data/.
+
+The model of errors and noise (model/, doc/notes/model.md) is the command bench `model`: it simulates each OTA and a MIM unit at the corner, reads the capacitors, phases and polarities from the netlist that sign-off gives it, so that the extraction of integ3 counts, and prints the gains, HD3 with its attribution to each OTA, and the in-band noise estimate. The bench `agreement` runs its own tones transient beside the model at the same corner. The datasheet is doc/datasheet.md.
 
 ## 3 Layout of the repository
 
@@ -59,10 +61,11 @@ The table lists the folders.
 | benches/ | ngspice testbenches |
 | design/ | gm/ID sweeps and the ladder coefficients |
 | measure/ | post-processing of the benches (sampling, DFT, settling) |
+| model/ | the model of errors and noise, its block runs, its netlist reader and the agreement bench |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | layout/ | the gdstk script of integ3, its picture, and the merge of parallel fingers in its extraction |
 | tests/ | planted faults and test inputs |
-| doc/ | design review, simulation time, runs outside CI, design notes and failures of each block |
+| doc/ | datasheet and its plots, design review, simulation time, runs outside CI, design notes and failures of each block |
 
 ## 4 Block design
 
