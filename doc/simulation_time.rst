@@ -105,6 +105,9 @@ The table lists the whole sign-off runs made so far, each on this machine's eigh
    * - the landing CI of the drawn core (commit 5058558), 2026-12-24, as the issue tracker reports it
      - 84.4 min (5063 s)
      - CI passed; its log was not kept, so its figures are not quoted here
+   * - `bash .ci/run` in a clean clone of 32f8add with an empty HOME, ended 17:26 on 2026-12-24
+     - 106.8 min
+     - alone on the machine, with the extracted integ3, the model, agreement and overload benches; verdict SIGNOFF PASS on both configurations
 
 The run took 33 minutes for the first two waves of whole-filter runs (twelve tones and four hd3 runs), about 10 minutes for the twenty runs of the loops bench (four corners and sixteen mismatch samples, each with up to two ngspice processes), and then about 20 minutes for the startup and supply runs, which started last. The first run was over both the 30-minute aim and the 60-minute cap. The clean-clone CI run fits the cap but not the aim, which stands as the item ci_time in signoff/pending. Since that run, mismatch samples of the loops bench measure only the class-AB integrator, which removes about two thirds of their cost.
 

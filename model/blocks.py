@@ -33,9 +33,12 @@ SWING_GAIN_DB = 60.0
 NOISE_SWEEP = "dec 20 1 100meg"
 # The slew step's first time point stopped with "timestep too small" in the
 # bias at tt and 125 C with the first set, and at ss and 125 C with the
-# second. Each set is tried in turn; the slew rate does not depend on them.
+# second. Each set is tried in turn, and the slew rate, read from 10% to 90%
+# of the step, does not depend on them. At tt and -40 C, which no row uses,
+# none of them finds an operating point.
 SLEW_OPTIONS = ("method=gear reltol=1e-4", "method=gear reltol=1e-4 gmin=1e-10", "reltol=1e-3")
 
+# input error per volt of output below which the sweep cannot resolve the gain
 RESOLVED_ERROR = 1e-6
 WHITE_HZ = 1e6
 WHITE_SPAN_HZ = (300e3, 3e6)

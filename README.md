@@ -15,31 +15,45 @@ morel-ladder is a fully differential third-order switched-capacitor Butterworth 
 
 ## 1 Results
 
-The table gives the worst figure of each row of the specification over its corners (tt, ss_hot, ss_cold, ff_cold), with the run that made it and whether it comes from the schematic, the extracted integ3, or the model. The runs are named as follows. "Sign-off 00:57" is the first complete `signoff run signoff/morel_ladder.toml` (68.6 minutes, ended 00:57 UTC on 2026-12-24), with every block from its schematic, before integ3 was drawn. "CI 10:00" is a clean-clone CI run started at 10:00 UTC on 2026-12-24 with the extracted integ3, stopped unfinished, whose tones and hd3 runs had finished. "tt runs" are single runs with `signoff sim signoff/morel_ladder.toml BENCH --corner tt` from 07:22 to 07:48 UTC on 2026-12-24 with the extracted integ3. "Model 15:21" is `signoff sim signoff/morel_ladder.toml model --corner tt,ss_hot,ss_cold,ff_cold` (15:21 UTC on 2026-12-24), and "agreement 14:58" the agreement bench at tt. The landing CI of the drawn core passed in 84.4 minutes, but its log was not kept, so none of its figures are quoted. The datasheet is doc/datasheet.md. Rows that are not met stand in signoff/pending.
+The table is the specification table of the clean-clone CI run of commit 32f8add (`bash .ci/run` with an empty HOME, alone on the machine's eight cores, ended 17:26 UTC on 2026-12-24 after 106.8 minutes, verdict SIGNOFF PASS on both configurations), as `signoff run signoff/morel_ladder.toml` wrote it into build/signoff/morel_ladder/spec/table.md. Every whole-filter bench simulates the extracted integ3; sign-off words the netlist of a row as "schematic" because the other blocks stay schematic, and the model rows are estimates of the model. Rows that are not met stand in signoff/pending, and a stretch row is printed and gates nothing. The datasheet is doc/datasheet.md.
 
-| Row | Limit | Worst | At | Source and run |
-|---|---|---|---|---|
-| Gain at 20.0 kHz, typical corner alone | -3.25 to -2.75 dB | -3.010 dB | tt | extracted, tt runs |
-| Gain at 20.0 kHz, every corner | -3.25 to -2.75 dB | -3.011 dB | | extracted, CI 10:00 |
-| Gain at 20.0 kHz, 8 mismatch samples | -3.25 to -2.75 dB | -3.016 dB | tt | extracted, CI 10:00 |
-| Gain at 5 kHz | -0.15 to 0.15 dB | -0.002 dB | ff_cold | schematic, sign-off 00:57 (0.003 dB at tt extracted) |
-| Attenuation at 40 kHz | at least 17 dB | 18.045 dB | ff_cold | schematic, sign-off 00:57 (18.054 dB at tt extracted) |
-| HD3, 10 kHz at 2 Vpp differential | at most -66 dBc | -101.7 dBc | ss_cold | extracted, CI 10:00 |
-| HD3, stretch | at most -80 dBc | -101.7 dBc | ss_cold | extracted, CI 10:00 |
-| In-band noise to 20 kHz at 125 C | at most 90 uVrms | 84.4 uVrms | ff_cold (low MIM) | model, estimate, model 15:21 |
-| In-band noise, stretch | at most 50 uVrms | 84.4 uVrms | ff_cold | model, estimate, model 15:21; missed, printed only |
-| Model against transistors at 20 kHz | at most 0.13 dB | 0.0004 dB | tt | model and extracted, agreement 14:58; other corners in CI |
-| Phase margin, integ1, differential and common mode | at least 55 deg | 82.9 and 94.9 deg | ff_cold, ss_cold | schematic, sign-off 00:57 |
-| Phase margin, integ2, differential and common mode | at least 55 deg | 66.0 and 84.4 deg | ff_cold | schematic, sign-off 00:57 |
-| Phase margin, integ3, differential and common mode | at least 55 deg | 75.7 and 70.0 deg | ss_hot, ff_cold | schematic, sign-off 00:57 |
-| Supply current, 3.3 V, 27 C | at most 300 uA | 237.7 uA | tt | schematic, sign-off 00:57 |
-| Start-up settling | at most 200 us | 58.6 us | ss_cold | schematic, sign-off 00:57 (41.4 us at tt extracted) |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain at 20.0 kHz, typical corner alone (transistors) | at least -3.25, at most -2.75 | -3.0102 | dB | tt | -3.0102 | -3.0102 | met on the schematic |
+| Gain at 20.0 kHz, corner within 2% (transistors, extracted core) | at least -3.25, at most -2.75 | -3.0107 | dB | ff_cold | -3.0107 | -3.01 | met on the schematic |
+| Gain at 20.0 kHz over mismatch samples (transistors) | at least -3.25, at most -2.75 | -3.0155 | dB | tt sample 4 | -3.0155 | -3.005 | met on the schematic |
+| Gain at 5 kHz (transistors) | at least -0.15, at most 0.15 | 0.0029 | dB | ss_hot | 0.0022 | 0.0029 | met on the schematic |
+| Attenuation at 40 kHz (transistors) | at least 17 | 18.053 | dB | ss_cold | 18.053 | 18.056 | met on the schematic |
+| HD3, 10 kHz tone at 2 Vpp differential (transistors, extracted core) | at most -66 | -101.74 | dBc | ss_cold | -115.93 | -101.74 | met on the schematic |
+| HD3, 10 kHz tone at 2 Vpp differential, stretch (transistors) | at most -80 | -101.74 | dBc | ss_cold | -115.93 | -101.74 | met on the schematic (stretch) |
+| Model against transistors, gain at 20.0 kHz (model and transistors) | at most 0.13 | 0.0009 | dB | ff_cold | 0.0001 | 0.0009 | met on the schematic |
+| Supply current, clocked and idle, 3.3 V and 27 C (transistors) | at most 300 | 256.8 | uA | tt | 256.8 | 256.8 | met on the schematic |
+| Settling after power-up: output CM within 20 mV of vcm, differential within 10 mV of zero (transistors) | at most 200 | 47.651 | us | ss_cold | 39.839 | 47.651 | met on the schematic |
+| In-band output noise to 20 kHz at 125 C, estimate (model) | at most 90 | 84.357 | uVrms | ff_cold temp=125 | 81.931 | 84.357 | met on the schematic |
+| In-band output noise to 20 kHz at 125 C, stretch, estimate (model) | at most 50 | 84.357 | uVrms | ff_cold temp=125 | 81.931 | 84.357 | missed on the schematic (stretch) |
+| Phase margin, first integrator, differential loop (transistors) | at least 55 | 82.859 | deg | ff_cold | 82.859 | 90.722 | met on the schematic |
+| Phase margin, first integrator, common-mode loop (transistors) | at least 55 | 90.692 | deg | ff_cold | 90.692 | 93.814 | met on the schematic |
+| Phase margin, second integrator, differential loop (transistors) | at least 55 | 66.17 | deg | ff_cold | 66.17 | 70.3 | met on the schematic |
+| Phase margin, second integrator, common-mode loop (transistors) | at least 55 | 84.512 | deg | ff_cold | 84.512 | 86.547 | met on the schematic |
+| Phase margin, class-AB integrator, differential loop (transistors) | at least 55 | 74.788 | deg | ss_hot | 74.788 | 78.874 | met on the schematic |
+| Phase margin, class-AB integrator, common-mode loop (transistors) | at least 55 | 72.161 | deg | ff_cold | 72.161 | 76.031 | met on the schematic |
+| Phase margin, class-AB integrator, differential loop, mismatch samples at both cold corners (transistors) | at least 55 | 76.049 | deg | ff_cold sample 4 | 76.049 | 79.288 | met on the schematic |
+| Clock generator, smallest gap between one phase falling and the other rising (transistors) | at least 2 | 3.63 | ns | ff_cold | 3.63 | 8.902 | met on the schematic |
+| Clock generator, smallest lead of an early phase's fall before its late phase (transistors) | at least 2 | 3.42 | ns | ff_cold | 3.42 | 7.533 | met on the schematic |
+| Transmission gate, worst on-resistance from 0.9 to 2.4 V (transistors) | at most 5 | 3.125 | kOhm | ss_hot | 1.0923 | 3.125 | met on the schematic |
+| Bias generator starts from a 10 us supply ramp (transistors) | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
+| Folded-cascode OTA, output common mode against cmc, must fall (transistors) | at most 0 | -24.771 | V/V | ss_hot | -33.258 | -24.771 | met on the schematic |
+| Class-AB OTA, output common mode against cmc, must fall (transistors) | at most 0 | -30 | V/V | ss_hot | -36 | -30 | met on the schematic |
+| Class-AB integrator, error 770 ns after the p1 kick of the ADC and the z^-1 damping half at 0.5 V, e^-8 of 1 V (transistors) | at most 335 | 1 | uV | ff_cold | 0.1 | 1 | met on the schematic |
+| Gain at 20.0 kHz 96 periods after 100 us at 2.6 times full scale, against the same corner's tones (transistors, extracted core) | at most 0.05 | 0.0025 | dB | tt | 0.0025 | 0.0025 | met on the schematic |
+| Class-AB output stage quiescent current, both sides, within 15% of 60 uA (transistors) | at least 51, at most 69 | 55.339 | uA | ss_cold | 55.339 | 58.659 | met on the schematic |
+| Model gain at 20.0 kHz at 125 C, capacitors from the netlist (model) | at least -3.25, at most -2.75 | -3.0101 | dB | ss_hot temp=125 | -3.0101 | -3.01 | met on the schematic |
 
 The model's own row, model_gain_20k (its 20 kHz gain at 125 C within the specification's window), read -3.0101 to -3.0100 dB at the four corners in model 15:21, and -3.3454 dB at ss_hot with the planted model fault applied by hand (doc/notes/model.md). The noise estimate splits into 54 to 60 uVrms of kT/C, 38 to 40 uVrms of folded OTA thermal noise and 44 to 48 uVrms of OTA flicker noise from 1 Hz, and the model attributes HD3 mostly to OTA2 (-126 dBc at ss with 125 C against -138 dBc for OTA1 and -148 dBc for OTA3). The transistors' HD3 is about 20 dB worse than the model's. The model leaves out the switches' signal-dependent on-resistance and charge injection and the ADC's kick in the hold phase, so it gives only the OTAs' share, and which of the left-out sources sets the transistors' figure has not been traced.
 
-Four of the sixteen mismatch runs of the loops bench stopped at the operating-point check of integ2, which no mismatch row judges, so the class-AB row was not measured in that run. The bench now measures only integ3 in a mismatch sample. The settling of the class-AB integrator (project row ota3_settling, at most 335 uV) was not measured at ss_cold in that run, because the bench's reference input had no pin capacitance. With that mended, `signoff sim` read 0.5 uV at ss_cold and 5.8 uV at tt. The planted common-mode fault was not caught at ss_hot in that run, because the cmc sweep of ota_ab_dc read one point past the end of its vector, and that bench now reads its last point.
+In the first complete sign-off run (ended 00:57 UTC on 2026-12-24, every block from its schematic), four of the sixteen mismatch runs of the loops bench stopped at the operating-point check of integ2, which no mismatch row judges, so the class-AB row was not measured in that run. The bench now measures only integ3 in a mismatch sample. The settling of the class-AB integrator (project row ota3_settling, at most 335 uV) was not measured at ss_cold in that run, because the bench's reference input had no pin capacitance. With that mended, `signoff sim` read 0.5 uV at ss_cold and 5.8 uV at tt. The planted common-mode fault was not caught at ss_hot in that run, because the cmc sweep of ota_ab_dc read one point past the end of its vector, and that bench now reads its last point.
 
-The project's own rows on the blocks were met at every corner in the same run: clock non-overlap at least 3.63 ns and early lead at least 3.42 ns (limit 2 ns each), switch on-resistance at most 3.13 kOhm (limit 5 kOhm), bias start-up, a negative cmc slope on both OTAs (at most -24.8 V/V), and a class-AB quiescent current of 55.3 to 58.7 uA (limit 51 to 69 uA).
+The project's own rows on the blocks were met at every corner in that run: clock non-overlap at least 3.63 ns and early lead at least 3.42 ns (limit 2 ns each), switch on-resistance at most 3.13 kOhm (limit 5 kOhm), bias start-up, a negative cmc slope on both OTAs (at most -24.8 V/V), and a class-AB quiescent current of 55.3 to 58.7 uA (limit 51 to 69 uA).
 
 ## 2 Use
 

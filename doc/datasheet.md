@@ -10,7 +10,7 @@ Features:
 
 - 20.0 kHz corner (-3.01 dB), 18 dB of attenuation at 40 kHz, 0 dB passband gain
 - HD3 of -101.7 dBc at worst over the corners at 2 Vpp differential output, 10 kHz
-- 238 uA from 3.3 V with the clock running
+- 257 uA from 3.3 V with the clock running
 - the last integrator drawn and simulated from its extraction
 - recovers within 0.003 dB, 96 clock periods after an input of 2.6 times full scale
 
@@ -60,26 +60,26 @@ The table gives the conditions under which the characteristics of section 5 hold
 
 ## 5 Electrical characteristics
 
-The table gives each row of the specification with its limit, the typical figure at tt and the worst figure over the corners, each with the run that made it and whether it comes from the schematic, the extracted integ3, or the model. "CI 10:00" is the clean-clone sign-off run started at 10:00 UTC on 2026-12-24, whose whole-filter benches with the extracted integ3 had finished when it was stopped. "Sign-off 00:57" is the first complete `signoff run`, which ended at 00:57 UTC on 2026-12-24 with every block from its schematic. "tt runs" are `signoff sim signoff/morel_ladder.toml BENCH --corner tt` from 07:22 to 07:48 UTC on 2026-12-24 with the extracted integ3. "Model 15:21" is the model bench at the four corners with 125 C, and "agreement 14:58" the agreement bench at tt, both `signoff sim` on 2026-12-24.
+The table gives each row of the specification with its limit, the typical figure at tt and the worst figure over the corners, each with the run that made it and whether it comes from the schematic, the extracted integ3, or the model. "CI 10:00" is the clean-clone sign-off run started at 10:00 UTC on 2026-12-24, whose whole-filter benches with the extracted integ3 had finished when it was stopped. "Sign-off 00:57" is the first complete `signoff run`, which ended at 00:57 UTC on 2026-12-24 with every block from its schematic. "tt runs" are `signoff sim signoff/morel_ladder.toml BENCH --corner tt` from 07:22 to 07:48 UTC on 2026-12-24 with the extracted integ3. "Model 15:21" is the model bench at the four corners with 125 C (`signoff sim`), and "CI 15:38" the clean-clone CI run of commit 32f8add started at 15:38 UTC on 2026-12-24, whose agreement bench read these figures.
 
 | Row | Limit | Typical (tt) | Worst | Source and run |
 |---|---|---|---|---|
 | Gain at 20.0 kHz | -3.25 to -2.75 dB | -3.010 dB | -3.011 dB | extracted; tt runs, CI 10:00 |
 | Gain at 20.0 kHz, 8 mismatch samples at tt | -3.25 to -2.75 dB | | -3.016 dB | extracted; CI 10:00 |
-| Gain at 5 kHz | -0.15 to 0.15 dB | 0.003 dB | -0.002 dB (ff_cold) | tt: extracted, tt runs; worst: schematic, sign-off 00:57 |
-| Attenuation at 40 kHz | at least 17 dB | 18.05 dB | 18.05 dB (ff_cold) | tt: extracted, tt runs; worst: schematic, sign-off 00:57 |
+| Gain at 5 kHz | -0.15 to 0.15 dB | 0.003 dB | 0.003 dB (ss_hot) | extracted; CI 15:38 |
+| Attenuation at 40 kHz | at least 17 dB | 18.05 dB | 18.05 dB (ss_cold) | extracted; CI 15:38 |
 | HD3, 10 kHz at 2 Vpp differential output | at most -66 dBc (stretch -80 dBc) | -105.7 dBc | -101.7 dBc (ss_cold) | extracted; tt runs, CI 10:00 |
 | HD3, 8 mismatch samples at ss_cold and ff_cold | at most -66 dBc | | -99.8 dBc (ss_cold), one ff_cold sample without a figure | extracted; doc/open_runs.rst section 4 |
-| In-band output noise to 20 kHz at 125 C | at most 90 uVrms (stretch 50 uVrms) | 82.7 uVrms | 84.4 uVrms (ff_cold, low MIM) | model, estimate; model 15:21 |
-| Model gain at 20.0 kHz against the transistors | at most 0.13 dB | 0.0004 dB | | model and extracted; agreement 14:58, the other corners in CI |
-| Phase margin, integ1, differential and common mode | at least 55 deg | | 82.9 and 94.9 deg | schematic; sign-off 00:57 |
-| Phase margin, integ2, differential and common mode | at least 55 deg | | 66.0 and 84.4 deg | schematic; sign-off 00:57 |
-| Phase margin, integ3, differential and common mode | at least 55 deg | 75.8 deg (differential) | 75.7 and 70.0 deg | schematic; tt runs, sign-off 00:57 |
-| Supply current, 3.3 V, 27 C, clocked | at most 300 uA | 237.7 uA | | schematic; sign-off 00:57 |
-| Start-up settling from a 10 us supply ramp | at most 200 us | 41.4 us | 58.6 us (ss_cold) | tt: extracted, tt runs; worst: schematic, sign-off 00:57 |
-| 20 kHz gain after an overload of 2.6 times full scale | at most 0.05 dB from the same corner | 0.0025 dB | 0.0025 dB | extracted; tt runs and doc/open_runs.rst |
+| In-band output noise to 20 kHz at 125 C | at most 90 uVrms (stretch 50 uVrms) | 82.7 uVrms | 84.4 uVrms (ff_cold, low MIM) | model, estimate; model 15:21 and CI 15:38 |
+| Model gain at 20.0 kHz against the transistors | at most 0.13 dB | 0.0004 dB | 0.0009 dB (ff_cold) | model and extracted; CI 15:38 |
+| Phase margin, integ1, differential and common mode | at least 55 deg | | 82.9 and 90.7 deg (ff_cold) | loops rebuilt from the schematic; CI 15:38 |
+| Phase margin, integ2, differential and common mode | at least 55 deg | | 66.2 and 84.5 deg (ff_cold) | loops rebuilt from the schematic; CI 15:38 |
+| Phase margin, integ3, differential and common mode | at least 55 deg | 75.8 deg (differential) | 74.8 (ss_hot) and 72.2 deg (ff_cold) | loops with extracted net loads; CI 15:38 |
+| Supply current, 3.3 V, 27 C, clocked | at most 300 uA | 256.8 uA | | extracted; CI 15:38 |
+| Start-up settling from a 10 us supply ramp | at most 200 us | 41.4 us | 47.7 us (ss_cold) | extracted; tt runs, CI 15:38 |
+| 20 kHz gain after an overload of 2.6 times full scale | at most 0.05 dB from the same corner | 0.0025 dB | 0.0025 dB | extracted; CI 15:38 |
 
-The rows of the specification that the sign-off holds at every corner are judged there; the worst figures above from the schematic are from before integ3 was drawn. The project's own rows on the blocks (clock non-overlap and early lead, switch on-resistance, bias start-up, the cmc polarity of both OTAs, the class-AB settling and quiescent current, and integ3's DC gain against its capacitor ratio) are listed in README.md.
+Every row above was judged again by CI 15:38, which ended SIGNOFF PASS, and README.md holds its whole table. The project's own rows on the blocks (clock non-overlap and early lead, switch on-resistance, bias start-up, the cmc polarity of both OTAs, the class-AB settling and quiescent current, and integ3's DC gain against its capacitor ratio) are listed in README.md.
 
 ## 6 Typical curves
 
@@ -126,7 +126,7 @@ The table names what is not met, as signoff/pending holds it.
 | HD3 over mismatch at the cold corners | one of 16 samples gave no figure: its output common mode sat 20.9 mV from vcm, beyond the bench's 20 mV window (doc/open_runs.rst section 4) |
 | Loops of integ2 in a mismatch sample | a mismatch sample measures integ3 alone, because the pin of integ2's operating point does not follow the sample (doc/open_runs.rst section 5) |
 | Wide-line spacing in the kit's DRC deck | the deck misses two cases of the wide-line rules on the project's test cases; the project's own rule script stands in on integ3 |
-| CI time | a clean-clone CI run takes 84 minutes on eight cores, against the 30-minute aim |
+| CI time | a clean-clone CI run takes 107 minutes on eight cores, against the 30-minute aim |
 | Noise, stretch | 84.4 uVrms against the stretch of 50 uVrms; printed, gates nothing |
 
 The kit's MIM model has no voltage coefficient, so capacitor distortion is not simulated. Charge injection and clock feedthrough are in the transistor runs but not in the model. The noise is an estimate from the model, because ngspice has no periodic noise analysis.
