@@ -10,7 +10,6 @@ when a block run or a reading fails.
 
 import csv
 import math
-import os
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -22,7 +21,7 @@ from model.blocks import run_blocks
 from model.circuit import PHASES, ModelError
 from model.netlist import read_ladder
 from measure.loops import environment_path
-from measure.spectrum import MeasureError
+from measure.spectrum import MeasureError, environment_float
 
 ROOT = Path(__file__).resolve().parents[1]
 CIRCUITS = ROOT / "circuits"
@@ -127,13 +126,6 @@ def write_noise(path, result):
         for k, frequency in enumerate(result.frequencies):
             writer.writerow([f"{frequency:.6g}", f"{math.sqrt(total[k]):.6e}",
                              *(f"{math.sqrt(result.densities[name][k]):.6e}" for name in names)])
-
-
-def environment_float(name):
-    try:
-        return float(os.environ[name])
-    except (KeyError, ValueError) as error:
-        raise ModelError(f"{name} is missing or not a number") from error
 
 
 def main():

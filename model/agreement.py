@@ -13,8 +13,8 @@ from concurrent.futures import ThreadPoolExecutor
 from measure import spectrum
 from measure.loops import ROOT, Runner, SimulationError, environment_path
 from measure.overload import deck_text
-from measure.spectrum import MeasureError
-from model.__main__ import environment_float, evaluate
+from measure.spectrum import MeasureError, environment_float
+from model.__main__ import evaluate
 from model.circuit import ModelError
 
 TONES = ROOT / "benches" / "tones.sp"
@@ -29,9 +29,9 @@ def figures(model_db, transistor_db):
     }
 
 
-def transistors(header, netlist, folder):
+def transistors(header, netlist, folder, fclk):
     Runner(workers=1).run(folder / "tones", deck_text(TONES, header, netlist))
-    return spectrum.measure("tones", str(folder / "tones"), environment_float("SIGNOFF_FCLK"))
+    return spectrum.measure("tones", str(folder / "tones"), fclk)
 
 
 def main():
@@ -40,7 +40,7 @@ def main():
         folder = environment_path("SIGNOFF_DIR")
         fclk, temp_c = environment_float("SIGNOFF_FCLK"), environment_float("SIGNOFF_TEMP")
         with ThreadPoolExecutor(max_workers=2) as pool:
-            run = pool.submit(transistors, header, netlist, folder)
+            run = pool.submit(transistors, header, netlist, folder, fclk)
             model = evaluate(header, netlist, folder / "model", fclk, temp_c)
             measured = run.result()
     except (ModelError, MeasureError, SimulationError) as error:

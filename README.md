@@ -15,7 +15,7 @@ morel-ladder is a fully differential third-order switched-capacitor Butterworth 
 
 ## 1 Results
 
-The table is the specification table of the clean-clone CI run of commit 32f8add (`bash .ci/run` with an empty HOME, alone on the machine's eight cores, ended 17:26 UTC on 2026-12-24 after 106.8 minutes, verdict SIGNOFF PASS on both configurations), as `signoff run signoff/morel_ladder.toml` wrote it into build/signoff/morel_ladder/spec/table.md. Every whole-filter bench simulates the extracted integ3; sign-off words the netlist of a row as "schematic" because the other blocks stay schematic, and the model rows are estimates of the model. Rows that are not met stand in signoff/pending, and a stretch row is printed and gates nothing. The datasheet is doc/datasheet.md.
+The table is the specification table of the clean-clone CI run of commit 32f8add (`bash .ci/run` with an empty HOME, alone on the machine's eight cores, ended 17:26 UTC on 2026-12-24 after 106.8 minutes, verdict SIGNOFF PASS on both configurations), as `signoff run signoff/morel_ladder.toml` wrote it into build/signoff/morel_ladder/spec/table.md. Every whole-filter bench simulates the extracted integ3 and the model takes its capacitors from it (the cell list of signoff/morel_ladder.toml), while the other blocks are simulated from their schematics, and the status column of sign-off says "on the schematic" for every row all the same. The rows marked (model) are estimates of the model. Rows that are not met stand in signoff/pending, and a stretch row is printed and gates nothing. The datasheet is doc/datasheet.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -24,12 +24,12 @@ The model leaves out the charge injection and clock feedthrough of the switches,
 
 ## 5 Failures met on the way
 
-The first model run under sign-off stopped at tt with 125 C: the slew deck of ota_ab failed its first time point with "timestep too small" at iref, where an ideal current source fed the bias diode alone. The deck now feeds iref as the whole-filter stimulus does (100 MOhm and 2 pF) and runs with gear and reltol 1e-4. It then still stopped at tt with 125 C in the bias (xbias.pm1), which gmin 1e-10 cured, while gmin 1e-10 stopped the same deck at ss with 125 C, and at tt with -40 C the operating point was found only by ngspice's transient fallback. No single set of options ran at every corner, so the deck tries three sets in turn (model/blocks.py, SLEW_OPTIONS) and takes the first that runs with a true operating point. The slew rate is read between 10% and 90% of the step, where none of these options moves it.
+The first model run under sign-off (`signoff sim signoff/morel_ladder.toml model --corner tt`, 14:58 UTC on 2026-12-24) stopped at tt with 125 C: the slew deck of ota_ab failed its first time point with "timestep too small" at iref, where an ideal current source fed the bias diode alone. The deck now feeds iref as the whole-filter stimulus does (100 MOhm and 2 pF) and runs with gear and reltol 1e-4. In the runs at the four corners from 15:15 UTC it then still stopped at tt with 125 C in the bias (xbias.pm1), which gmin 1e-10 cured in a hand run of the same deck, while gmin 1e-10 stopped the same deck at ss with 125 C, and at tt with -40 C the operating point was found only by ngspice's transient fallback. No single set of options ran at every corner, so the deck tries three sets in turn (model/blocks.py, SLEW_OPTIONS) and takes the first that runs with a true operating point. The slew rate is read between 10% and 90% of the step, where none of these options moves it.
 
-At ff_cold, at -40 C and at 27 C, the fitted gain of ota_ab came out negative, -2.7e-7 and -1.8e-7 V/V. Its gain is beyond 120 dB there, and the input error over the 1 V fit span is below ngspice's vntol of 1 uV, so the slope is noise. The fit now takes 120 dB wherever the slope is smaller than 1e-6 V/V either way, and still fails on a reversed gain beyond that. At 120 dB the finite-gain error of integ3 is below 0.0001 dB.
+At ff_cold, at -40 C and at 27 C, the fitted gain of ota_ab came out negative, -2.7e-7 and -1.8e-7 V/V (`signoff sim signoff/morel_ladder.toml model --corner ss_cold,ff_cold,tt --at temp=-40,27`, 15:21 UTC on 2026-12-24). Its gain is beyond 120 dB there, and the input error over the 1 V fit span is below ngspice's vntol of 1 uV, so the slope is noise. The fit now takes 120 dB wherever the slope is smaller than 1e-6 V/V either way, and still fails on a reversed gain beyond that. At 120 dB the finite-gain error of integ3 is below 0.0001 dB.
 
-The netlist reader first counted the 66 fF of extracted wiring between the summing node and the output of integ3 as summing-node load. It lies beside CI3 and now counts as part of it, as wiring beside a branch capacitor counts as part of that branch.
+The netlist reader, run by hand on the ss_cold cells file of the overload run at 13:04 UTC, first counted the 66 fF of extracted wiring between the summing node and the output of integ3 as summing-node load. It lies beside CI3 and now counts as part of it, as wiring beside a branch capacitor counts as part of that branch.
 
-At tt with -40 C, which no row of the model or the agreement bench uses, the slew deck of ota_ab finds no operating point with any of the three sets (the bias stops at iref), so the model bench fails there. The sign-off runs the model at 125 C at each corner and the agreement bench at each corner's own temperature, and both ran at those conditions.
+At tt with -40 C, which no row of the model or the agreement bench uses, the slew deck (15:29 UTC run with --at temp=-40,27) of ota_ab finds no operating point with any of the three sets (the bias stops at iref), so the model bench fails there. The sign-off runs the model at 125 C at each corner and the agreement bench at each corner's own temperature, and both ran at those conditions.
 
 The swing figure first required a positive local slope of the input error, which at ff_cold is noise below 1 uV, and it refused the sweep. It now requires the slope's magnitude to be at most that of 60 dB.
