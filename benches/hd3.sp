@@ -12,7 +12,8 @@ morel_ladder hd3: third harmonic at full swing
 
 xdut vdd vss inp inn outp outn clk iref morel_ladder
 .include benches/stimulus.spice
-vsupply vdd 0 pwl(0 0 2u {vdd})
+.include benches/running_state.spice
+vsupply vdd 0 {vdd}
 
 * 10 kHz at 1 V peak differential through 1 kOhm a side
 vinp tonep vss dc {vcm_in} sin({vcm_in} 0.5 10k)
@@ -20,14 +21,23 @@ vinn tonen vss dc {vcm_in} sin({vcm_in} -0.5 10k)
 rsp tonep inp {rsrc}
 rsn tonen inn {rsrc}
 
-* The summing and CMFB nodes float at DC, so no operating point is sought.
-* Every run starts from a supply ramp, and the settling checks guard the window.
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 
+* levels of the running state from a first operating point
+tran 1n 1n
+let vbcm_start = v(xdut.vbcm)[0]
+let gp_quiescent = v(xdut.xint3.xota_rp)[0]
+let gn_quiescent = v(xdut.xint3.xota_rn)[0]
+alterparam cmc_start = $&vbcm_start
+alterparam gp_start = $&gp_quiescent
+alterparam gn_start = $&gn_quiescent
+reset
+
 save v(outp) v(outn) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm)
-tran 10n 302u 198u 20n uic
+tran 10n 125u 0 20n
+rusage all
 wrdata hd3.dat v(outp) v(outn) v(xdut.vcm)
 wrdata hd3_v2.dat v(xdut.v2p) v(xdut.v2n) v(xdut.vcm)
 .endc

@@ -20,10 +20,12 @@ ireference benchsupply iref {iref}
 rreference benchsupply iref 100meg
 creference iref vss 2p
 
-* ADC timing from the clock edges
+* ADC timing from the clock edges. The reset rises as the clock falls, once
+* tracking has ended, and falls as the clock rises, 13 ns before tracking
+* starts, so that its edges add no breakpoints of their own.
 vtrack  track  vss pulse(0 {vdd} 15n 2n 2n {half - 19n} {period})
 vtrackb trackb vss pulse({vdd} 0 15n 2n 2n {half - 19n} {period})
-vreset  reset  vss pulse(0 {vdd} {half + 15n} 2n 2n {half - 24n} {period})
-vresetb resetb vss pulse({vdd} 0 {half + 15n} 2n 2n {half - 24n} {period})
+vreset  reset  vss pulse(0 {vdd} {half} 2n 2n {half - 2n} {period})
+vresetb resetb vss pulse({vdd} 0 {half} 2n 2n {half - 2n} {period})
 vref    vref   vss {vdd / 2}
 xadc vdd vss outp outn vref track trackb reset resetb adc_load

@@ -12,7 +12,8 @@ morel_ladder supply: current clocked and idle
 
 xdut vdd vss inp inn outp outn clk iref morel_ladder
 .include benches/stimulus.spice
-vsupply vdd 0 pwl(0 0 2u {vdd})
+.include benches/running_state.spice
+vsupply vdd 0 {vdd}
 
 * idle inputs at the input common mode
 vinp srcp vss {vcm_in}
@@ -20,25 +21,34 @@ vinn srcn vss {vcm_in}
 rsp srcp inp {rsrc}
 rsn srcn inn {rsrc}
 
-* The summing and CMFB nodes float at DC, so no operating point is sought.
-* Every run starts from a supply ramp, and the settling checks guard the window.
 .option method=gear reltol=1e-4
 .csparam supply = {vdd}
 
 .control
 set num_threads=1
 
-save v(outp) v(outn) i(vsupply)
-tran 10n 150u 90u 20n uic
+* levels of the running state from a first operating point
+tran 1n 1n
+let vbcm_start = v(xdut.vbcm)[0]
+let gp_quiescent = v(xdut.xint3.xota_rp)[0]
+let gn_quiescent = v(xdut.xint3.xota_rn)[0]
+alterparam cmc_start = $&vbcm_start
+alterparam gp_start = $&gp_quiescent
+alterparam gn_start = $&gn_quiescent
+reset
 
-* settling at both ends of the window
+save v(outp) v(outn) i(vsupply)
+tran 10n 87.5u 0 20n
+rusage all
+
+* settling at both ends of the window, 24 periods from the start
 let vcm = supply / 2
 let outcm = (v(outp) + v(outn)) / 2
 let outdm = v(outp) - v(outn)
-meas tran cm_start avg outcm from=100u to=101.5625u
-meas tran cm_end   avg outcm from=148.4375u to=150u
-meas tran dm_end   avg outdm from=148.4375u to=150u
-meas tran isupply  avg i(vsupply) from=100u to=150u
+meas tran cm_start avg outcm from=37.5u to=39.0625u
+meas tran cm_end   avg outcm from=85.9375u to=87.5u
+meas tran dm_end   avg outdm from=85.9375u to=87.5u
+meas tran isupply  avg i(vsupply) from=37.5u to=87.5u
 let cm_error = abs(cm_end - vcm)
 let cm_drift = abs(cm_end - cm_start)
 if cm_error lt 0.02 & cm_drift lt 0.001 & abs(dm_end) lt 0.01
@@ -47,7 +57,7 @@ if cm_error lt 0.02 & cm_drift lt 0.001 & abs(dm_end) lt 0.01
   let cm_start_mv = (cm_start - vcm) * 1e3
   echo "cm_start_mv = $&cm_start_mv"
 else
-  echo "supply: not settled, CM error $&cm_error V, drift $&cm_drift V, differential $&dm_end V"
+  echo "supply: not settled, CM $&cm_error V from vdd/2, drift $&cm_drift V, differential $&dm_end V"
 end
 .endc
 .end

@@ -12,10 +12,11 @@ morel_ladder tones: gain at 5, 20 and 40 kHz
 
 xdut vdd vss inp inn outp outn clk iref morel_ladder
 .include benches/stimulus.spice
-vsupply vdd 0 pwl(0 0 2u {vdd})
+.include benches/running_state.spice
+vsupply vdd 0 {vdd}
 
 * three tones of 0.1 V peak differential through 1 kOhm a side
-vinp sinp vss dc {vcm_in} sin({vcm_in} 0.05 5k) 
+vinp sinp vss dc {vcm_in} sin({vcm_in} 0.05 5k)
 vinp2 srcp sinp sin(0 0.05 20k)
 vinp3 tonep srcp sin(0 0.05 40k)
 vinn sinn vss dc {vcm_in} sin({vcm_in} -0.05 5k)
@@ -24,14 +25,23 @@ vinn3 tonen srcn sin(0 -0.05 40k)
 rsp tonep inp {rsrc}
 rsn tonen inn {rsrc}
 
-* The summing and CMFB nodes float at DC, so no operating point is sought.
-* Every run starts from a supply ramp, and the settling checks guard the window.
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 
+* levels of the running state from a first operating point
+tran 1n 1n
+let vbcm_start = v(xdut.vbcm)[0]
+let gp_quiescent = v(xdut.xint3.xota_rp)[0]
+let gn_quiescent = v(xdut.xint3.xota_rn)[0]
+alterparam cmc_start = $&vbcm_start
+alterparam gp_start = $&gp_quiescent
+alterparam gn_start = $&gn_quiescent
+reset
+
 save v(outp) v(outn) v(xdut.vcm)
-tran 10n 320u 120u 20n uic
+tran 10n 87.5u 0 20n
+rusage all
 wrdata tones.dat v(outp) v(outn) v(xdut.vcm)
 .endc
 .end

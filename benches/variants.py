@@ -11,16 +11,41 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "design")]
 
+from coefficients import FCLK
 from measure import response
+
+# ------------------------------------------------------------------------------
+# Stimulus edits
+# ------------------------------------------------------------------------------
 
 
 def track(delay, width):
-    """Stimulus edits that move the ADC's track window: start delay and high width."""
+    """Move the ADC's track window: start delay and high width."""
     levels = [(r"0 \{vdd\}", "0 {vdd}"), (r"\{vdd\} 0", "{vdd} 0")]
     return [(rf"pulse\({pattern} 15n 2n 2n \{{half - 19n\}}", f"pulse({level} {delay} 2n 2n {{half - {width}}}")
             for pattern, level in levels]
+
+
+def reset(delay, width):
+    """Move the ADC's reset: start delay after the falling edge and high width."""
+    levels = [(r"0 \{vdd\}", "0 {vdd}"), (r"\{vdd\} 0", "{vdd} 0")]
+    return [(rf"pulse\({pattern} \{{half\}} 2n 2n \{{half - 2n\}}",
+             f"pulse({level} {{half + {delay}}} 2n 2n {{half - {width}}}")
+            for pattern, level in levels]
+
+
+# Tracking past the falling edge would overlap the reset, which rises at the
+# edge, so the late window also starts the reset 2 ns after tracking has ended.
+ADC_EARLY = track("12n", "16n")
+ADC_LATE = track("15n", "12n") + reset("9n", "11n")
+
+# ------------------------------------------------------------------------------
+# Deck edits
+# ------------------------------------------------------------------------------
+
+FINER_STEP = [(r"^tran 10n (\S+) 0 20n$", r"tran 5n \1 0 10n")]
 
 
 def chain(side, sign):
@@ -39,36 +64,45 @@ def chain(side, sign):
 RESPONSE_SOURCES = "\n".join([
     f"* {len(response.BINS)} tones of {response.AMPLITUDE * 1e3:g} mV peak differential "
     "through 1 kOhm a side", *chain("p", 1), *chain("n", -1)])
+RESPONSE_STOP = (response.SETTLE_PERIODS + response.SAMPLES) / FCLK
 
 RESPONSE = [
     (r"^morel_ladder tones: .*$", "morel_ladder response: small tones from 5 to 160 kHz at once"),
     (r"^\* tones\.sp  .*$", "* response.sp  frequency response from many small tones"),
     (r"(?s)^\* three tones .*?^vinn3 [^\n]*$", RESPONSE_SOURCES),
+    (r"^tran 10n \S+ 0 20n$", f"tran 10n {RESPONSE_STOP * 1e6:g}u 0 20n"),
     (r"^wrdata tones\.dat", "wrdata response.dat"),
 ]
 
-SPECTRUM = "python3 -m measure.spectrum "
-FINER_STEP = [(r"^tran 10n (\S+) (\S+) 20n uic", r"tran 5n \1 \2 10n uic")]
+# ------------------------------------------------------------------------------
+# Variants
+# ------------------------------------------------------------------------------
 
-# name: bench, post, deck edits, stimulus edits
+RUNNING = "python3 -m measure.running {bench} --deck {deck}"
+
+# name: bench, command, deck edits, stimulus edits
 VARIANTS = {
     # full amplitude at a tenth of the tolerance and half the step
-    "convergence_hd3": ("hd3", SPECTRUM + "hd3", [(r"reltol=1e-4", "reltol=1e-5"), *FINER_STEP], []),
+    "convergence_hd3": ("hd3", RUNNING, [(r"reltol=1e-4", "reltol=1e-5"), *FINER_STEP], []),
     # ADC tracking from 12 ns after the rising edge, as soon as p2 has fallen at ss_hot
-    "adc_early_tones": ("tones", SPECTRUM + "tones", [], track("12n", "16n")),
-    "adc_early_hd3": ("hd3", SPECTRUM + "hd3", [], track("12n", "16n")),
-    # ADC opening 7 ns after the falling edge, before p2 rises at ff_cold; the
-    # tones run stopped with "timestep too small" at a 20 ns step and runs at 10 ns
-    "adc_late_tones": ("tones", SPECTRUM + "tones", FINER_STEP, track("15n", "12n")),
-    "adc_late_hd3": ("hd3", SPECTRUM + "hd3", [], track("15n", "12n")),
+    "adc_early_tones": ("tones", RUNNING, [], ADC_EARLY),
+    "adc_early_hd3": ("hd3", RUNNING, [], ADC_EARLY),
+    # ADC opening 7 ns after the falling edge, before p2 rises at ff_cold. The
+    # tones run stopped with "timestep too small" at a 20 ns step and runs at 10 ns.
+    "adc_late_tones": ("tones", RUNNING, FINER_STEP, ADC_LATE),
+    "adc_late_hd3": ("hd3", RUNNING, [], ADC_LATE),
     # the tones bench with 13 tones of 10 mV, for the transistors' frequency response
-    "response": ("response", "python3 -m measure.response", RESPONSE, []),
+    "response": ("response", "python3 -m measure.response --deck {deck}", RESPONSE, []),
 }
 
 # benches that are a changed copy of another bench's deck
 SOURCES = {"response": "tones"}
 
-CELLS = '["bias", "clkgen", "tgate", "ota_fc", "ota_ab", "cmfb_sc"]'
+CELLS = ["bias", "clkgen", "tgate", "ota_fc", "ota_ab", "cmfb_sc"]
+
+
+def quoted(names):
+    return "[" + ", ".join(f'"{name}"' for name in names) + "]"
 
 
 def edit(text, edits, where):
@@ -80,25 +114,42 @@ def edit(text, edits, where):
 
 
 def write(name):
-    bench, post, deck_edits, stimulus_edits = VARIANTS[name]
+    bench, command, deck_edits, stimulus_edits = VARIANTS[name]
     folder = ROOT / "build" / "variants" / name
-    folder.mkdir(parents=True, exist_ok=True)
     source = SOURCES.get(bench, bench)
-    deck = edit((ROOT / "benches" / f"{source}.sp").read_text(), deck_edits, source)
+    deck = edit((ROOT / "benches" / f"{source}.sp").read_text(), deck_edits, f"benches/{source}.sp")
+    stimulus = None
     if stimulus_edits:
-        stimulus = edit((ROOT / "benches" / "stimulus.spice").read_text(), stimulus_edits, "stimulus")
+        stimulus = edit((ROOT / "benches" / "stimulus.spice").read_text(), stimulus_edits,
+                        "benches/stimulus.spice")
+        deck = edit(deck, [(r"^\.include benches/stimulus\.spice$",
+                            f".include build/variants/{name}/stimulus.spice")], f"benches/{source}.sp")
+
+    # written only once every edit has matched
+    folder.mkdir(parents=True, exist_ok=True)
+    if stimulus:
         (folder / "stimulus.spice").write_text(stimulus)
-        deck = deck.replace(".include benches/stimulus.spice",
-                            f".include build/variants/{name}/stimulus.spice")
+    deck_path = f"build/variants/{name}/{bench}.sp"
     (folder / f"{bench}.sp").write_text(deck)
     (folder / "run.toml").write_text("\n".join([
         'include = "signoff/morel_ladder.limits.toml"',
-        "[library]", f"cells = {CELLS}", 'schematic = "circuits/{cell}.spice"',
-        "[[cell]]", 'name = "integ3"', 'layout = "build/gds/integ3.gds"',
+        "",
+        "[library]",
+        f"cells     = {quoted(CELLS)}",
+        'schematic = "circuits/{cell}.spice"',
+        "",
+        "[[cell]]",
+        'name      = "integ3"',
+        'layout    = "build/gds/integ3.gds"',
         'schematic = ["circuits/integ3.spice", "circuits/capacitors.spice"]',
         'extracted = "build/extracted/integ3_merged.spice"',
-        "[[bench]]", f'name = "{bench}"', f'deck = "build/variants/{name}/{bench}.sp"',
-        f'post = "{post}"', "minutes = 300", ""]))
+        "",
+        "[[bench]]",
+        f'name    = "{bench}"',
+        f'command = "{command.format(bench=bench, deck=deck_path)}"',
+        f"cell    = {quoted(CELLS + ['integ3'])}",
+        "minutes = 300",
+        ""]))
     return bench
 
 

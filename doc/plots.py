@@ -86,15 +86,32 @@ def read_outputs(path):
     return time, signals[0], signals[1]
 
 
-def hd3_instants():
-    window = spectrum.WINDOWS["hd3"]
-    return spectrum.sample_times(FCLK, window.settle_periods, window.samples)
-
-
-def startup_instants(time):
+def adc_instants(time):
     """Every ADC instant within the waveform."""
     instants = spectrum.sample_times(FCLK, 0, int(time[-1] * FCLK) + 1)
     return instants[(instants >= time[0]) & (instants <= time[-1])]
+
+
+def hd3_instants(time):
+    """The last hd3 window of ADC instants within the waveform.
+
+    Counted back from the waveform's end, this is the bench's own window for
+    a run of the present deck. It is also the window of doc/data/hd3_tt.dat,
+    cut from the earlier deck that started from a supply ramp and was sampled
+    from period 128.
+    """
+    samples = spectrum.WINDOWS["hd3"].samples
+    instants = adc_instants(time)
+    if instants.size < samples:
+        raise InputError(f"the waveform holds {instants.size} ADC instants, fewer than {samples}")
+    return instants[-samples:]
+
+
+def hd3_samples(path):
+    """Differential output at the hd3 window's ADC instants."""
+    time, outp, outn = read_outputs(path)
+    instants = hd3_instants(time)
+    return spectrum.sample(time, outp, instants) - spectrum.sample(time, outn, instants)
 
 # ------------------------------------------------------------------------------
 # Plots
@@ -130,11 +147,10 @@ def plot_response(table, folder):
     save(figure, folder, "response.png")
 
 
-def plot_hd3(time, outp, outn, folder):
-    instants = hd3_instants()
-    samples = spectrum.sample(time, outp, instants) - spectrum.sample(time, outn, instants)
+def plot_hd3(samples, folder):
+    # the window holds one period of the fundamental, which is bin 1, so it needs no taper
     bins = np.arange(1, samples.size // 2)
-    levels = np.array([abs(spectrum.dft_bin(samples, index)) for index in bins])
+    levels = np.abs(np.fft.rfft(samples))[bins]
     dbc = np.array([spectrum.db(level / levels[0]) for level in levels])
     frequency = bins * FCLK / samples.size
     floor = 10 * math.floor(dbc.min() / 10) - 10
@@ -153,7 +169,7 @@ def plot_hd3(time, outp, outn, folder):
 
 
 def plot_startup(time, outp, outn, folder):
-    instants = startup_instants(time)
+    instants = adc_instants(time)
     positive, negative = spectrum.sample(time, outp, instants), spectrum.sample(time, outn, instants)
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=SIZE_IN)
     upper.plot(instants * 1e6, (positive - negative) * 1e3, color="tab:blue")
@@ -193,7 +209,7 @@ def make_plots(folder, response=None, hd3=None, startup=None, noise=None):
     if response:
         inputs["response"] = read_table(response, ("frequency_hz", "gain_db"))
     if hd3:
-        inputs["hd3"] = read_outputs(hd3)
+        inputs["hd3"] = hd3_samples(hd3)
     if startup:
         inputs["startup"] = read_outputs(startup)
     if noise:
@@ -206,7 +222,7 @@ def make_plots(folder, response=None, hd3=None, startup=None, noise=None):
     if "response" in inputs:
         plot_response(inputs["response"], folder)
     if "hd3" in inputs:
-        plot_hd3(*inputs["hd3"], folder)
+        plot_hd3(inputs["hd3"], folder)
     if "startup" in inputs:
         plot_startup(*inputs["startup"], folder)
     if "noise" in inputs:
@@ -233,7 +249,7 @@ def cut(kind, source, destination, run):
         text = header + "\n" + "".join(body)
     else:
         time, outp, outn = read_outputs(source)
-        instants = hd3_instants() if kind == "hd3" else startup_instants(time)
+        instants = hd3_instants(time) if kind == "hd3" else adc_instants(time)
         with open(source) as handle:
             lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
         if len(lines) != time.size:

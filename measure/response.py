@@ -1,24 +1,27 @@
 # ==============================================================================
 # response.py  gains of the many-tone response run
 # ==============================================================================
-"""`python3 -m measure.response` reads response.dat in $SIGNOFF_DIR, samples
-it at the ADC instants as measure.spectrum does, prints gain_<k>k_db for each
-tone and writes response.csv (frequency_hz, gain_db) into the same folder.
-It exits non-zero, printing no figure and writing no file, when the waveform
-is missing or garbled or the filter has not settled.
+"""`python3 -m measure.response --deck PATH` runs the response deck that
+benches/variants.py writes, from the filter's running state as measure.running
+does for the tones bench, prints gain_<k>k_db for each tone and writes
+response.csv (frequency_hz, gain_db) into $SIGNOFF_DIR. It exits non-zero,
+printing no figure and writing no file, when the run fails, the waveform is
+missing or garbled or the window has not settled.
 """
 
-import os
 import sys
+from pathlib import Path
 
-from measure import spectrum
+from measure import running, spectrum
+from measure.loops import ROOT, Runner, SimulationError, environment_path
 from measure.spectrum import MeasureError
+from model.circuit import ModelError
 
 # ------------------------------------------------------------------------------
 # Window
 # ------------------------------------------------------------------------------
 
-# 5 to 160 kHz at 640 kHz and 128 samples, with the tones bench's settling
+# 5 to 160 kHz at 640 kHz, coherent in 128 samples
 BINS = (1, 2, 3, 4, 5, 6, 7, 8, 10, 12, 16, 24, 32)
 SAMPLES = 128
 SETTLE_PERIODS = spectrum.WINDOWS["tones"].settle_periods
@@ -29,8 +32,12 @@ def figure_name(frequency):
     return f"gain_{frequency / 1e3:g}k_db"
 
 
+def frequencies(fclk):
+    return [index * fclk / SAMPLES for index in BINS]
+
+
 def window(fclk):
-    tones = tuple((index, figure_name(index * fclk / SAMPLES), AMPLITUDE, 1) for index in BINS)
+    tones = tuple((frequency, figure_name(frequency), AMPLITUDE, 1) for frequency in frequencies(fclk))
     return spectrum.Window(settle_periods=SETTLE_PERIODS, samples=SAMPLES, tones=tones)
 
 # ------------------------------------------------------------------------------
@@ -38,56 +45,51 @@ def window(fclk):
 # ------------------------------------------------------------------------------
 
 
-def measure(folder, fclk):
-    """Frequency and gain of every tone, and the settling figures."""
+def measure(folder, fclk, poles=()):
+    """Frequency and gain of every tone from response.dat, and the settling figures."""
     tones = window(fclk)
-    path = os.path.join(folder, "response.dat")
-    time, (positive, negative, reference) = spectrum.read_wrdata(path, 3)
-    instants = spectrum.sample_times(fclk, tones.settle_periods, tones.samples)
-    outp, outn = spectrum.sample(time, positive, instants), spectrum.sample(time, negative, instants)
-    vcm = spectrum.sample(time, reference, instants)
-
-    error, drift = spectrum.settling(0.5 * (outp + outn), vcm)
-    if error > spectrum.CM_LIMIT or drift > spectrum.DRIFT_LIMIT:
-        raise MeasureError(
-            f"not settled: output CM {error * 1e3:.1f} mV from vcm (limit {spectrum.CM_LIMIT * 1e3:.0f}), "
-            f"drift {drift * 1e3:.2f} mV (limit {spectrum.DRIFT_LIMIT * 1e3:.0f})")
-    left = spectrum.residual(outp - outn, spectrum.kept_bins(tones))
-    if left > spectrum.RESIDUAL_LIMIT:
-        raise MeasureError(f"not settled: differential residual {left * 1e6:.1f} uV rms "
-                           f"(limit {spectrum.RESIDUAL_LIMIT * 1e6:.0f})")
-
-    figures = spectrum.tone_figures(outp - outn, tones)
-    points = [(index * fclk / SAMPLES, figures[name]) for index, name, *_ in tones.tones]
-    return points, {"cm_error_mv": error * 1e3, "residual_uv": left * 1e6}
+    figures = spectrum.measure("response", str(folder), fclk, poles=poles, window=tones)
+    points = [(frequency, figures.pop(name)) for frequency, name, *_ in tones.tones]
+    return points, figures
 
 
 def write_csv(path, points):
     lines = ["frequency_hz,gain_db"] + [f"{frequency:.0f},{gain:.4f}" for frequency, gain in points]
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 # ------------------------------------------------------------------------------
-# Command
+# Run
 # ------------------------------------------------------------------------------
 
 
-def main():
+def run(deck, header, netlist, folder, fclk, runner=None):
+    """Run the deck from the steady state of its tones in the ideal ladder and measure it."""
+    model = running.ideal_ladder(netlist, fclk)
+    states = model.held_states([(frequency, AMPLITUDE) for frequency in frequencies(fclk)], fclk)
+    text = running.deck_text(Path(deck), header, netlist, running.state_lines(states))
+    log = (runner or Runner(workers=1)).run(folder / "response", text)
+    running.check_log(log, "response")
+    return measure(folder / "response", fclk, model.poles())
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2 or argv[0] != "--deck":
+        print("usage: python3 -m measure.response --deck PATH", file=sys.stderr)
+        return 2
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
+        header, netlist = environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST")
+        folder = environment_path("SIGNOFF_DIR")
         fclk = spectrum.environment_float("SIGNOFF_FCLK")
-        points, checks = measure(folder, fclk)
-        write_csv(os.path.join(folder, "response.csv"), points)
-    except (MeasureError, OSError) as error:
+        points, checks = run(ROOT / argv[1], header, netlist, folder, fclk)
+        write_csv(folder / "response.csv", points)
+    except (MeasureError, SimulationError, ModelError, OSError) as error:
         print(f"response: {error}", file=sys.stderr)
         return 1
 
     for frequency, gain in points:
         print(f"{figure_name(frequency)} = {gain:.4f}")
-    for name, value in checks.items():
-        print(f"{name} = {value:.4f}")
+    spectrum.print_figures(checks)
     return 0
 
 

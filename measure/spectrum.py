@@ -1,16 +1,17 @@
 # ==============================================================================
-# spectrum.py  ADC-instant samples and coherent single-bin DFTs
+# spectrum.py  ADC-instant samples and least-squares tone fits
 # ==============================================================================
 """Post-processing of the filter benches.
 
-`python3 -m measure.spectrum BENCH` reads the output waveform that the deck
-wrote into $SIGNOFF_DIR, takes one sample per clock period at the ADC's
-sampling instant, checks that the filter had settled, and prints figures as
-`name = number`. It exits non-zero, printing no figure, when an input is
-missing or garbled or the filter has not settled. The output common mode is
-judged against the filter's own vcm, sampled at the same instants, and the
-differential output must hold nothing but its tones (and, for hd3, their
-low harmonics) before a window counts.
+The benches start from the filter's running state, so a window holds the
+tones, their low harmonics and what is left of the start: a sum of the
+ladder's natural modes. `measure` samples the output once per clock period
+at the ADC's sampling instant, fits DC, every tone and, where the bench
+names them, the ladder's natural modes, and
+judges the settling from the common mode, its drift, the size of the modes
+at the window's start and the fit's residual. A window that fails any of
+these gives no figure. `python3 -m measure.spectrum BENCH` does the same for
+a waveform already in $SIGNOFF_DIR, without modes.
 """
 
 import math
@@ -29,30 +30,33 @@ SAMPLE_LEAD = 5e-9
 CM_LIMIT = 20e-3
 DRIFT_LIMIT = 1e-3
 RESIDUAL_LIMIT = 200e-6
+TRANSIENT_LIMIT = 5e-3
 
 
 @dataclass(frozen=True)
 class Window:
     settle_periods: int
     samples: int
-    # bin: (figure name, input peak amplitude differential, V), sign +1 gain, -1 attenuation
+    # (frequency in Hz, figure name, input peak amplitude differential in V,
+    # sign +1 for a gain and -1 for an attenuation)
     tones: tuple
-    harmonic_of: int = 0
+    harmonic_of: float = 0.0
+    transient_limit: float = TRANSIENT_LIMIT
 
+
+TONES = ((5e3, "gain_5k_db", 0.1, 1), (20e3, "gain_20k_db", 0.1, 1), (40e3, "atten_40k_db", 0.1, -1))
 
 WINDOWS = {
-    # 5, 20 and 40 kHz at 640 kHz and 128 samples are bins 1, 4 and 8
-    "tones": Window(settle_periods=77, samples=128, tones=(
-        (1, "gain_5k_db", 0.1, 1), (4, "gain_20k_db", 0.1, 1), (8, "atten_40k_db", 0.1, -1))),
-    # 10 kHz at 64 samples is bin 1, its third harmonic bin 3
-    "hd3": Window(settle_periods=128, samples=64, tones=((1, "hd3_fund_db", 1.0, 1),),
-                  harmonic_of=1),
-    # tones from the end of a 100 us overload, window 96 periods later
-    "overload": Window(settle_periods=64 + 96, samples=128, tones=(
-        (1, "gain_5k_db", 0.1, 1), (4, "gain_20k_db", 0.1, 1), (8, "atten_40k_db", 0.1, -1))),
+    # 48 samples hold three eighths of a period of 5 kHz, which the fit resolves
+    "tones": Window(settle_periods=8, samples=48, tones=TONES),
+    # 10 kHz at 64 samples is one period, with its second and third harmonics
+    "hd3": Window(settle_periods=16, samples=64, tones=((10e3, "hd3_fund_db", 1.0, 1),),
+                  harmonic_of=10e3),
+    # one period of 20 kHz
+    "agreement": Window(settle_periods=8, samples=32, tones=((20e3, "gain_20k_db", 0.1, 1),)),
 }
 
-# harmonics that the residual check keeps with each fundamental
+# harmonics that the fit keeps with each fundamental
 KEPT_HARMONICS = (2, 3)
 
 
@@ -99,18 +103,58 @@ def sample(time, values, instants):
     return np.interp(instants, time, values)
 
 # ------------------------------------------------------------------------------
-# DFT
+# Least-squares fit
 # ------------------------------------------------------------------------------
 
 
-def dft_bin(samples, index):
-    """Peak amplitude and phase of bin `index` over a coherent window."""
+@dataclass(frozen=True)
+class Fit:
+    amplitudes: dict
+    transient_v: float
+    residual_v: float
+
+
+def mode_columns(count, poles):
+    """Each natural mode over `count` periods; one pole of a conjugate pair stands for both.
+
+    The transistors' poles lie a little off the ladder's, which a fit of the
+    mode's drift (k p^k) would follow, but those columns lie so close to the
+    second and third harmonics over one 10 kHz period that a microvolt of
+    noise moved HD3 by 7 dB, so the small shift is left in the residual.
+    """
+    k = np.arange(count)
+    columns = []
+    for pole in poles:
+        if pole.imag < -1e-12:
+            continue
+        power = pole ** k
+        columns += [power.real] if abs(pole.imag) <= 1e-12 else [power.real, power.imag]
+    return columns
+
+
+def fit(samples, instants, frequencies, poles=()):
+    """Peak amplitude of each frequency, the modes' size at the first sample and the residual, in V."""
     samples = np.asarray(samples, dtype=float)
     count = samples.size
-    if not 0 < index < count / 2:
-        raise MeasureError(f"bin {index} outside 1..{count // 2 - 1}")
-    n = np.arange(count)
-    return 2.0 / count * np.sum(samples * np.exp(-2j * np.pi * index * n / count))
+    columns = [np.ones(count)]
+    for frequency in frequencies:
+        angle = 2 * np.pi * frequency * np.asarray(instants)
+        columns += [np.cos(angle), np.sin(angle)]
+    tones = len(columns)
+    columns += mode_columns(count, poles)
+    if len(columns) >= count:
+        raise MeasureError(f"{len(columns)} fit columns for {count} samples")
+    matrix = np.array(columns).T
+    scale = np.linalg.norm(matrix, axis=0)
+    if np.any(scale == 0):
+        raise MeasureError("a fit column is zero")
+    solution, *_ = np.linalg.lstsq(matrix / scale, samples, rcond=None)
+    solution = solution / scale
+    left = samples - matrix @ solution
+    amplitudes = {frequency: float(np.hypot(solution[1 + 2 * n], solution[2 + 2 * n]))
+                  for n, frequency in enumerate(frequencies)}
+    transient = float(abs(matrix[0, tones:] @ solution[tones:])) if len(columns) > tones else 0.0
+    return Fit(amplitudes, transient, float(np.sqrt(np.mean(left ** 2))))
 
 
 def db(value):
@@ -119,14 +163,20 @@ def db(value):
     return 20 * math.log10(value)
 
 
-def tone_figures(samples, window):
-    figures = {}
-    for index, name, amplitude, sign in window.tones:
-        gain = db(abs(dft_bin(samples, index)) / amplitude)
-        figures[name] = sign * gain
+def fit_frequencies(window):
+    frequencies = [frequency for frequency, *_ in window.tones]
     if window.harmonic_of:
-        fundamental = abs(dft_bin(samples, window.harmonic_of))
-        third = abs(dft_bin(samples, 3 * window.harmonic_of))
+        frequencies += [k * window.harmonic_of for k in KEPT_HARMONICS]
+    return frequencies
+
+
+def tone_figures(result, window):
+    figures = {}
+    for frequency, name, amplitude, sign in window.tones:
+        figures[name] = sign * db(result.amplitudes[frequency] / amplitude)
+    if window.harmonic_of:
+        fundamental = result.amplitudes[window.harmonic_of]
+        third = result.amplitudes[3 * window.harmonic_of]
         figures["hd3_dbc"] = db(third / fundamental) if third > 0 else -300.0
     return figures
 
@@ -137,28 +187,6 @@ def settling(common_mode, vcm):
     quarter = max(1, common_mode.size // 4)
     drift = float(abs(np.mean(common_mode[-quarter:]) - np.mean(common_mode[:quarter])))
     return error, drift
-
-
-def kept_bins(window):
-    bins = {index for index, *_ in window.tones}
-    if window.harmonic_of:
-        bins |= {k * window.harmonic_of for k in KEPT_HARMONICS}
-    return sorted(bins)
-
-
-def residual(samples, bins):
-    """RMS of what is left after the mean and the given coherent bins, in V.
-
-    A filter still settling leaves a decaying term that spreads over every bin,
-    so it shows here while a settled one leaves only its small distortion.
-    """
-    samples = np.asarray(samples, dtype=float)
-    n = np.arange(samples.size)
-    fit = np.full(samples.size, np.mean(samples))
-    for index in bins:
-        value = dft_bin(samples, index)
-        fit += abs(value) * np.cos(2 * np.pi * index * n / samples.size + np.angle(value))
-    return float(np.sqrt(np.mean((samples - fit) ** 2)))
 
 # ------------------------------------------------------------------------------
 # Command
@@ -175,9 +203,9 @@ def environment_float(name):
         raise MeasureError(f"{name} = {value!r} is not a number") from error
 
 
-def measure(bench, folder, fclk, suffix="", edge=0.5):
+def measure(bench, folder, fclk, suffix="", edge=0.5, poles=(), window=None):
     """Figures of one window; the waveform holds outp, outn and the filter's vcm."""
-    window = WINDOWS[bench]
+    window = window or WINDOWS[bench]
     time, (positive, negative, reference) = read_wrdata(os.path.join(folder, f"{bench}{suffix}.dat"), 3)
     instants = sample_times(fclk, window.settle_periods, window.samples, edge)
     outp, outn = sample(time, positive, instants), sample(time, negative, instants)
@@ -187,14 +215,40 @@ def measure(bench, folder, fclk, suffix="", edge=0.5):
         raise MeasureError(
             f"not settled: output CM {error * 1e3:.1f} mV from vcm (limit {CM_LIMIT * 1e3:.0f}), "
             f"drift {drift * 1e3:.2f} mV (limit {DRIFT_LIMIT * 1e3:.0f})")
-    left = residual(outp - outn, kept_bins(window))
-    if left > RESIDUAL_LIMIT:
-        raise MeasureError(f"not settled: differential residual {left * 1e6:.1f} uV rms "
+    result = fit(outp - outn, instants, fit_frequencies(window), poles)
+    if result.transient_v > window.transient_limit:
+        raise MeasureError(f"not settled: natural modes {result.transient_v * 1e3:.2f} mV at the "
+                           f"window's start (limit {window.transient_limit * 1e3:.0f})")
+    if result.residual_v > RESIDUAL_LIMIT:
+        raise MeasureError(f"not settled: differential residual {result.residual_v * 1e6:.1f} uV rms "
                            f"(limit {RESIDUAL_LIMIT * 1e6:.0f})")
-    figures = tone_figures(outp - outn, window)
+    figures = tone_figures(result, window)
     figures["cm_error_mv"] = error * 1e3
-    figures["residual_uv"] = left * 1e6
+    figures["transient_mv"] = result.transient_v * 1e3
+    figures["residual_uv"] = result.residual_v * 1e6
     return figures
+
+
+def bench_figures(bench, folder, fclk, poles=()):
+    """The figures of a bench's waveforms, V2's apart for hd3."""
+    figures = measure(bench, folder, fclk, poles=poles)
+
+    # V2 is held through p2, so it is taken before the rising edge. It is
+    # measured apart, and its failure is reported without losing V3's figures.
+    if bench == "hd3":
+        try:
+            second = measure(bench, folder, fclk, suffix="_v2", edge=1.0, poles=poles)
+            figures["hd3_v2_dbc"] = second["hd3_dbc"]
+            figures["v2_measured"] = 1
+        except MeasureError as error:
+            print(f"spectrum: V2 {error}", file=sys.stderr)
+            figures["v2_measured"] = 0
+    return figures
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
 
 
 def main(argv=None):
@@ -202,27 +256,13 @@ def main(argv=None):
     if len(argv) != 1 or argv[0] not in WINDOWS:
         print(f"usage: python3 -m measure.spectrum {{{','.join(WINDOWS)}}}", file=sys.stderr)
         return 2
-    bench = argv[0]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        fclk = environment_float("SIGNOFF_FCLK")
-        figures = measure(bench, folder, fclk)
+        figures = bench_figures(argv[0], folder, environment_float("SIGNOFF_FCLK"))
     except MeasureError as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1
-
-    # V2 is held through p2, so it is taken before the rising edge. It is
-    # measured apart, and its failure is reported without losing V3's figures.
-    if bench == "hd3":
-        try:
-            second = measure(bench, folder, fclk, suffix="_v2", edge=1.0)
-            figures["hd3_v2_dbc"] = second["hd3_dbc"]
-            figures["v2_measured"] = 1
-        except MeasureError as error:
-            print(f"spectrum: V2 {error}", file=sys.stderr)
-            figures["v2_measured"] = 0
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    print_figures(figures)
     return 0
 
 

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_spectrum.py  sampling and single-bin DFT against known signals
+# test_spectrum.py  sampling and tone fits against known signals
 # ==============================================================================
 import numpy as np
 import pytest
@@ -36,13 +36,42 @@ def tones_wave(a5, a20, a40, cm=VDD / 2):
     return function
 
 
-def test_single_bin_reads_amplitude_and_phase():
-    n = np.arange(128)
-    x = 0.7 * np.sin(2 * np.pi * 4 * n / 128) + 0.2 * np.cos(2 * np.pi * 8 * n / 128)
-    assert abs(s.dft_bin(x, 4)) == pytest.approx(0.7, rel=1e-12)
-    assert abs(s.dft_bin(x, 8)) == pytest.approx(0.2, rel=1e-12)
-    assert np.angle(s.dft_bin(x, 4)) == pytest.approx(-np.pi / 2, abs=1e-9)
-    assert abs(s.dft_bin(x, 3)) < 1e-12
+def test_fit_reads_amplitudes_of_a_part_period():
+    # 48 samples hold three eighths of a period of 5 kHz, and the fit still reads it
+    instants = s.sample_times(FCLK, 8, 48)
+    x = (0.7 * np.sin(2 * np.pi * 5e3 * instants) + 0.2 * np.cos(2 * np.pi * 20e3 * instants + 1.0)
+         + 0.05 * np.sin(2 * np.pi * 40e3 * instants) + 0.3)
+    result = s.fit(x, instants, [5e3, 20e3, 40e3])
+    assert result.amplitudes[5e3] == pytest.approx(0.7, rel=1e-9)
+    assert result.amplitudes[20e3] == pytest.approx(0.2, rel=1e-9)
+    assert result.amplitudes[40e3] == pytest.approx(0.05, rel=1e-9)
+    assert result.residual_v < 1e-12
+    assert result.transient_v == 0.0
+
+
+def test_fit_takes_out_natural_modes_with_shifted_poles():
+    # modes of the ladder's poles, drawn 0.01% off, leave the tone to a part in 1e5
+    poles = np.array([0.822, 0.894 + 0.153j, 0.894 - 0.153j])
+    drawn = poles * 1.0001
+    k = np.arange(64)
+    instants = s.sample_times(FCLK, 8, 64)
+    tone = 0.07 * np.sin(2 * np.pi * 20e3 * instants)
+    modes = np.real(3e-3 * drawn[0] ** k + 4e-3 * np.exp(0.5j) * drawn[1] ** k)
+    result = s.fit(tone + modes, instants, [20e3], poles)
+    assert result.amplitudes[20e3] == pytest.approx(0.07, rel=1e-5)
+    assert result.transient_v == pytest.approx(3e-3 + 4e-3 * np.cos(0.5), rel=1e-3)
+    assert result.residual_v < 1e-6
+
+    # without the modes the same window is far from the tone
+    plain = s.fit(tone + modes, instants, [20e3])
+    assert abs(plain.amplitudes[20e3] / 0.07 - 1) > 1e-3
+    assert plain.residual_v > 100e-6
+
+
+def test_fit_with_more_columns_than_samples_fails():
+    instants = s.sample_times(FCLK, 0, 4)
+    with pytest.raises(s.MeasureError, match="columns"):
+        s.fit(np.zeros(4), instants, [5e3, 20e3])
 
 
 def test_tones_bench_known_gains(tmp_path):
@@ -124,7 +153,7 @@ def test_garbled_file_fails(tmp_path, text, message):
 
 
 def test_short_waveform_fails(tmp_path):
-    write_wave(tmp_path / "tones.dat", tones_wave(0.1, 0.1, 0.1), 100)
+    write_wave(tmp_path / "tones.dat", tones_wave(0.1, 0.1, 0.1), 50)
     with pytest.raises(s.MeasureError, match="outside"):
         s.measure("tones", str(tmp_path), FCLK)
 
@@ -166,23 +195,36 @@ def decaying(tones, size, tau):
 
 
 def test_differential_residual_fails_an_unsettled_window(tmp_path):
-    # a 20 mV differential tail of 60 us time constant leaves about 430 uV rms
-    write_wave(tmp_path / "tones.dat", decaying(tones_wave(0.1, 0.07, 0.01), 20e-3, 60e-6), 220)
+    # a 100 mV differential tail of 60 us time constant leaves over 200 uV rms
+    write_wave(tmp_path / "tones.dat", decaying(tones_wave(0.1, 0.07, 0.01), 100e-3, 60e-6), 220)
     with pytest.raises(s.MeasureError, match="differential residual"):
         s.measure("tones", str(tmp_path), FCLK)
 
-    # the same tail ten times faster has gone
-    write_wave(tmp_path / "tones.dat", decaying(tones_wave(0.1, 0.07, 0.01), 20e-3, 6e-6), 220)
+    # a tail of 1.5 us has gone before the window
+    write_wave(tmp_path / "tones.dat", decaying(tones_wave(0.1, 0.07, 0.01), 20e-3, 1.5e-6), 220)
     figures = s.measure("tones", str(tmp_path), FCLK)
     assert figures["residual_uv"] < 1.0
 
 
+def test_large_natural_modes_fail(tmp_path):
+    # a mode of 10 mV at the window's start is too far from the running state
+    pole = 0.9
+
+    def function(time):
+        outp, outn = tones_wave(0.1, 0.07, 0.01)(time)
+        tail = 0.5 * held(time, lambda t: 10e-3 / pole ** 8 * pole ** np.round((t + s.SAMPLE_LEAD) * FCLK - 0.5))
+        return outp + tail, outn - tail
+    write_wave(tmp_path / "tones.dat", function, 220)
+    with pytest.raises(s.MeasureError, match="natural modes"):
+        s.measure("tones", str(tmp_path), FCLK, poles=[pole])
+
+
 def test_residual_keeps_tones_and_low_harmonics():
-    n = np.arange(64)
-    clean = np.sin(2 * np.pi * n / 64) + 1e-3 * np.sin(2 * np.pi * 3 * n / 64) + 0.2
-    assert s.residual(clean, [1, 2, 3]) == pytest.approx(0.0, abs=1e-12)
-    fifth = clean + 1e-3 * np.sin(2 * np.pi * 5 * n / 64)
-    assert s.residual(fifth, [1, 2, 3]) == pytest.approx(1e-3 / np.sqrt(2), rel=1e-9)
+    instants = s.sample_times(FCLK, 0, 64)
+    clean = (np.sin(2 * np.pi * 10e3 * instants) + 1e-3 * np.sin(2 * np.pi * 30e3 * instants) + 0.2)
+    assert s.fit(clean, instants, [10e3, 20e3, 30e3]).residual_v == pytest.approx(0.0, abs=1e-12)
+    fifth = clean + 1e-3 * np.sin(2 * np.pi * 50e3 * instants)
+    assert s.fit(fifth, instants, [10e3, 20e3, 30e3]).residual_v == pytest.approx(1e-3 / np.sqrt(2), rel=1e-9)
 
 
 def hd3_wave(cm):

@@ -1,23 +1,20 @@
 # ==============================================================================
 # agreement.py  model against one whole-filter transient at 20 kHz
 # ==============================================================================
-"""`python3 -m model.agreement` runs its own tones transient of the whole
-filter and the model at the same corner, side by side, and prints both 20 kHz
-gains and the absolute difference. It exits non-zero, printing no figure,
-when either fails.
+"""`python3 -m model.agreement` runs one small 20 kHz tone through the whole
+filter from its running state (measure.running) and the model at the same
+corner, side by side, and prints both 20 kHz gains and the absolute
+difference. It exits non-zero, printing no figure, when either fails.
 """
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from measure import spectrum
-from measure.loops import ROOT, Runner, SimulationError, environment_path
-from measure.overload import deck_text
+from measure import running
+from measure.loops import SimulationError, environment_path
 from measure.spectrum import MeasureError, environment_float
 from model.__main__ import evaluate
 from model.circuit import ModelError
-
-TONES = ROOT / "benches" / "tones.sp"
 
 
 def figures(model_db, transistor_db):
@@ -29,18 +26,13 @@ def figures(model_db, transistor_db):
     }
 
 
-def transistors(header, netlist, folder, fclk):
-    Runner(workers=1).run(folder / "tones", deck_text(TONES, header, netlist))
-    return spectrum.measure("tones", str(folder / "tones"), fclk)
-
-
 def main():
     try:
         header, netlist = environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST")
         folder = environment_path("SIGNOFF_DIR")
         fclk, temp_c = environment_float("SIGNOFF_FCLK"), environment_float("SIGNOFF_TEMP")
         with ThreadPoolExecutor(max_workers=2) as pool:
-            run = pool.submit(transistors, header, netlist, folder, fclk)
+            run = pool.submit(running.run, "agreement", header, netlist, folder, fclk)
             model = evaluate(header, netlist, folder / "model", fclk, temp_c)
             measured = run.result()
     except (ModelError, MeasureError, SimulationError) as error:

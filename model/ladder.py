@@ -80,6 +80,8 @@ class Settling:
 
     def settle(self, phase, start, final, slewing):
         """Output at the end of a delivering phase from start towards final."""
+        if math.isinf(self.crossover_hz[phase]):
+            return final
         step = final - start
         tau = 1.0 / (2 * math.pi * self.crossover_hz[phase])
         if not slewing or abs(step) <= self.slew_v_s * tau:
@@ -93,6 +95,12 @@ class Settling:
 
 def ideal_settling(time_s):
     return Settling({"p1": math.inf, "p2": math.inf}, math.inf, time_s)
+
+
+def ideal_otas(integrators, fclk):
+    """OTAs of infinite gain, bandwidth and slew rate for every integrator."""
+    settling = ideal_settling(0.5 / fclk)
+    return {integrator.name: Ota(0.0, 0.0, settling) for integrator in integrators}
 
 # ------------------------------------------------------------------------------
 # Ladder
@@ -229,6 +237,32 @@ class Ladder:
     def gain_db(self, frequencies, fclk):
         return 20 * np.log10(np.abs(self.response(frequencies, fclk)))
 
+    def held_states(self, tones, fclk):
+        """States at the end of p2 at t = 0 in the steady state of sum a sin(2 pi f t).
+
+        tones: pairs (frequency, peak). A run that starts from these states at
+        the start of a p1 has no transient of its own, apart from what the
+        transistors do otherwise than the ladder.
+        """
+        def drive(phase, equations, half_delay):
+            return equations["p"] + equations["q"] * half_delay
+
+        states = np.zeros(self.size)
+        for frequency, peak in tones:
+            states += peak * np.imag(self._steady(frequency, fclk, drive)[1])
+        return states
+
+    def poles(self):
+        """Natural modes of one clock period, as seen at the end of p1, linearised."""
+        errors = [self.otas[integrator.name].error1 for integrator in self.integrators]
+        period = np.eye(self.size)
+        for phase in ("p2", "p1"):
+            equations = self.half_period(phase, errors)
+            keep = self.settling_factors(phase)
+            step = (1 - keep)[:, None] * np.linalg.solve(equations["m"], equations["n"]) + np.diag(keep)
+            period = step @ period
+        return np.linalg.eigvals(period)
+
     def charge_response(self, frequencies, fclk, integrator):
         """Output at the end of p1 per unit charge into one summing node, in its delivering phase."""
         k, out = self.index[integrator.output], self.index[self.output]
@@ -260,11 +294,12 @@ class Ladder:
     # Time domain, with the OTAs' curvature and slewing
     # --------------------------------------------------------------------------
 
-    def run(self, inputs, nonlinear=None, tolerance=1e-15):
+    def run(self, inputs, nonlinear=None, tolerance=1e-15, start=None):
         """Output at the end of each p1 for input samples at the end of p1 and p2.
 
         inputs: array of shape (periods, 2). nonlinear: names of the integrators
-        whose OTA curvature and slewing count; None counts every OTA.
+        whose OTA curvature and slewing count; None counts every OTA. start:
+        the states at the end of the p2 before the first period, zero if None.
         """
         inputs = np.asarray(inputs, dtype=float)
         if inputs.ndim != 2 or inputs.shape[1] != 2:
@@ -279,7 +314,9 @@ class Ladder:
         slewing = [name in live for name in names]
         equations = {phase: self.half_period(phase, np.zeros(self.size)) for phase in PHASES}
 
-        state = np.zeros(self.size)
+        state = np.zeros(self.size) if start is None else np.array(start, dtype=float)
+        if state.shape != (self.size,):
+            raise ModelError(f"start holds {state.size} states for {self.size} integrators")
         last_input = 0.0
         out = self.index[self.output]
         samples = []

@@ -105,6 +105,42 @@ def test_time_domain_meets_the_phasors():
     assert 20 * np.log10(level) == pytest.approx(model.gain_db([20e3], FCLK)[0], abs=1e-6)
 
 
+def test_held_states_start_the_ladder_without_a_transient():
+    integrators = designed()
+    model = ladder.Ladder(integrators, ladder.ideal_otas(integrators, FCLK))
+    tones = [(5e3, 0.1), (20e3, 0.07), (40e3, 0.05)]
+    time = np.arange(48)[:, None] / FCLK + np.array([0.5, 1.0]) / FCLK
+    inputs = sum(peak * np.sin(2 * np.pi * frequency * time) for frequency, peak in tones)
+    samples = model.run(inputs, start=model.held_states(tones, FCLK))
+    steady = sum(peak * np.imag(model.response([frequency], FCLK)[0]
+                                * np.exp(2j * np.pi * frequency * time[:, 0]))
+                 for frequency, peak in tones)
+    assert np.max(np.abs(samples - steady)) < 1e-12
+    # from zero the same run starts with a transient of tens of mV
+    assert np.max(np.abs(model.run(inputs) - steady)) > 0.01
+    # half the held states, or their sign swapped, leave a transient too
+    for scale in (0.5, -1.0):
+        start = scale * model.held_states(tones, FCLK)
+        assert np.max(np.abs(model.run(inputs, start=start) - steady)) > 1e-3
+
+
+def test_poles_of_the_single_pole():
+    ci, ca, cd = 10e-12, 1e-12, 2e-12
+    integrators = single_pole(ci, ca, cd)
+    model = ladder.Ladder(integrators, ladder.ideal_otas(integrators, FCLK))
+    assert model.poles() == pytest.approx([ci / (ci + cd)], rel=1e-12)
+
+
+def test_poles_of_the_designed_ladder_are_its_response():
+    integrators = designed()
+    model = ladder.Ladder(integrators, ladder.ideal_otas(integrators, FCLK))
+    poles = model.poles()
+    assert np.all(np.abs(poles) < 1)
+    # the complex pair rings near 17 kHz, below the 20 kHz corner
+    pair = poles[np.argmax(np.abs(poles.imag))]
+    assert np.angle(pair) * FCLK / (2 * np.pi) == pytest.approx(17.26e3, rel=0.02)
+
+
 def test_straight_otas_make_no_third_harmonic():
     integrators = designed()
     model = ladder.Ladder(integrators, otas(integrators, gain_db=70, crossover=3e6, slew=1e12))

@@ -81,3 +81,23 @@ def test_cut_copy_samples_as_its_source(tmp_path):
     assert cut.read_text().startswith("# hd3.dat of a test")
     assert len(cut.read_text().splitlines()) == 1 + 2 * 64
     assert plots.main([str(tmp_path), "--hd3", str(cut)]) == 0
+
+
+@pytest.mark.parametrize("periods, first", [(80, 16), (192, 128)])
+def test_hd3_window_is_the_last_of_the_waveform(tmp_path, periods, first):
+    # the present deck runs 80 periods, and the window of doc/data/hd3_tt.dat starts at period 128
+    write_outputs(tmp_path / "hd3.dat", periods, lambda t: np.sin(2 * np.pi * 1e4 * t),
+                  lambda t: np.full_like(t, VCM))
+    time, _, _ = plots.read_outputs(str(tmp_path / "hd3.dat"))
+    instants = plots.hd3_instants(time)
+    assert instants.size == 64
+    assert instants[0] * FCLK == pytest.approx(first + 0.5 - plots.spectrum.SAMPLE_LEAD * FCLK)
+
+
+def test_hd3_waveform_shorter_than_a_window_fails(tmp_path, capsys):
+    write_inputs(tmp_path)
+    write_outputs(tmp_path / "hd3.dat", 40, lambda t: np.sin(2 * np.pi * 1e4 * t),
+                  lambda t: np.full_like(t, VCM))
+    assert plots.main(arguments(tmp_path)) == 1
+    assert "fewer than 64" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.png"))

@@ -1,0 +1,137 @@
+# ==============================================================================
+# running.py  whole-filter benches started from the running state
+# ==============================================================================
+"""`python3 -m measure.running BENCH` runs one whole-filter bench through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST and prints its figures. The run starts
+from the filter's running state: the supply is up, the floating summing,
+CMFB and ADC nodes sit where the design holds them (benches/running_state.spice),
+and the integrator outputs sit at the steady state of the bench's stimulus in
+the ladder of the netlist's own capacitors, with ideal OTAs. What the
+transistors do otherwise decays in the ladder's natural modes, which the
+window's fit takes out. It exits non-zero, printing no figure, when the
+netlist, the run or the window fails.
+"""
+
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from measure import spectrum
+from measure.loops import ROOT, VALUE_PATTERN, Runner, SimulationError, environment_path
+from measure.spectrum import MeasureError
+from model import ladder
+from model.circuit import ModelError
+from model.netlist import read_ladder
+
+CIRCUITS = ROOT / "circuits"
+
+# output nets of each integrator in the benches, positive side first
+OUTPUTS = (("xdut.v1p", "xdut.v1n"), ("xdut.v2p", "xdut.v2n"), ("outp", "outn"))
+
+# ngspice drops an .ic on a missing node with no more than a warning
+LOG_FAULTS = re.compile(r"^.*(IC on non-existent node|transient op started).*$", re.IGNORECASE | re.MULTILINE)
+
+
+@dataclass(frozen=True)
+class Bench:
+    deck: str
+    # (frequency in Hz, differential input peak in V) of the stimulus at t = 0
+    tones: tuple
+    # figures from the spectrum windows, or only those that the deck prints
+    spectrum: bool = True
+
+
+BENCHES = {
+    "tones": Bench("benches/tones.sp", tuple((frequency, peak) for frequency, _, peak, _ in spectrum.TONES)),
+    "hd3": Bench("benches/hd3.sp", ((10e3, 1.0),)),
+    "agreement": Bench("benches/agreement.sp", ((20e3, 0.1),)),
+    "supply": Bench("benches/supply.sp", (), spectrum=False),
+}
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+
+def deck_text(path, header, netlist, extra=()):
+    """The bench deck with the corner's header, the cells and `extra` after its title line."""
+    if not path.is_file():
+        raise MeasureError(f"missing deck {path}")
+    lines = path.read_text().splitlines()
+    body = [f".include {ROOT / line.split()[1]}" if line.startswith(".include ") else line
+            for line in lines[1:]]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *extra, *body, ""])
+
+
+def ideal_ladder(netlist, fclk):
+    integrators = read_ladder(netlist, CIRCUITS, 1.0)
+    return ladder.Ladder(integrators, ladder.ideal_otas(integrators, fclk))
+
+
+def state_lines(states):
+    """.ic lines that put each integrator output at its state, about vdd/2."""
+    if len(states) != len(OUTPUTS):
+        raise MeasureError(f"{len(states)} states for {len(OUTPUTS)} integrators")
+    lines = ["* integrator outputs at the steady state of the stimulus"]
+    for (positive, negative), state in zip(OUTPUTS, states):
+        half = 0.5 * float(state)
+        lines.append(f".ic v({positive})={{vdd / 2 + {half:.9g}}} v({negative})={{vdd / 2 - {half:.9g}}}")
+    return lines
+
+
+def check_log(text, what):
+    match = LOG_FAULTS.search(text)
+    if match:
+        raise SimulationError(f"{what}: {match.group(0).strip()}")
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+
+def environment():
+    """Header, cell netlist, run folder and clock that sign-off gives a command bench."""
+    return (environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST"),
+            environment_path("SIGNOFF_DIR"), spectrum.environment_float("SIGNOFF_FCLK"))
+
+
+def run(name, header, netlist, folder, fclk, runner=None, deck=None):
+    """Run bench `name` from the running state and return its figures.
+
+    deck: another deck for the bench's stimulus and window, such as a run
+    outside CI at a tighter tolerance.
+    """
+    bench = BENCHES[name]
+    model = ideal_ladder(netlist, fclk)
+    states = model.held_states(bench.tones, fclk)
+    deck = deck_text(Path(deck) if deck else ROOT / bench.deck, header, netlist, state_lines(states))
+    text = (runner or Runner(workers=1)).run(folder / name, deck)
+    check_log(text, name)
+    if not bench.spectrum:
+        figures = {key: float(value) for key, value in VALUE_PATTERN.findall(text)}
+        if not figures:
+            raise MeasureError(f"{name}: the deck printed no figure")
+        return figures
+    return spectrum.bench_figures(name, str(folder / name), fclk, model.poles())
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    deck = None
+    if len(argv) == 3 and argv[1] == "--deck":
+        argv, deck = argv[:1], argv[2]
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m measure.running {{{','.join(BENCHES)}}} [--deck PATH]", file=sys.stderr)
+        return 2
+    try:
+        figures = run(argv[0], *environment(), deck=deck)
+    except (MeasureError, SimulationError, ModelError) as error:
+        print(f"running: {error}", file=sys.stderr)
+        return 1
+    spectrum.print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
