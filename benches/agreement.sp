@@ -36,7 +36,7 @@ alterparam gn_start = $&gn_quiescent
 reset
 
 save v(outp) v(outn) v(xdut.vcm)
-tran 10n 62.5u 0 20n
+tran 10n 81.25u 0 20n
 rusage all
 wrdata agreement.dat v(outp) v(outn) v(xdut.vcm)
 .endc

@@ -152,3 +152,28 @@ The mend of L1 was read before it was built by a reviewer who had no part in it,
      - minor
      - Correct the record and keep the change without a buffer.
      - Taken. A buffer was not added, because vcm recovers in about 2.7 us and a buffer would not act on steps that are over within nanoseconds.
+
+4 Review of the second landing
+==============================
+
+The second landing was read again with a clean-clone sign-off and whole-filter runs beside it. Findings M1, M2, M4, M5 and M6 (the sources of HD3, the output common mode, the agreement row, integ3's capacitor centroids and records without runs) are open and go into the work that follows. The table gives the two that are mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M3
+     - The overload bench ramps the supply and starts the 1.3 V overload at t = 0, so the running filter sees about 55 us of it, and at ff_cold the input tops out at 2.95 V, 0.65 V below the 3.6 V rail.
+     - moderate
+     - The overload moves into the startup run, which keeps its supply ramp. The filter idles to 75 us, beyond the slowest start-up of 47.7 us at ss_cold, and then takes one 20 kHz cycle with each input from 50 mV to vdd - 50 mV about vdd/2 in opposite phases. A 20 kHz tone follows, and 32 periods after the overload its gain is held within 0.05 dB of the ideal ladder of the netlist. The run prints the input's distance from each rail and the largest move of vcm, vbcm and vbn at the sampling instants.
+     - The row overload_recovery at every corner, from the startup run (measure/startup.py), in CIRUN.
+   * - M7
+     - The clean-clone CI run took 106.8 minutes on eight cores, with 33 whole-filter transients, eight of them copies of a tones run, each starting with 40 to 50 us of supply ramp.
+     - serious
+     - Every whole-filter bench but startup starts from the running state (doc/notes/filter.md section 6), the overload and agreement benches run no tones transient of their own, each window is as short as its fit allows, and the ADC's reset shares its edges with the clock. doc/simulation_time.rst holds the profile before and after.
+     - CIRUN, and the item ci_time in signoff/pending while the 30-minute aim is missed.

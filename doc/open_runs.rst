@@ -4,6 +4,8 @@ morel-ladder runs outside CI
 
 These runs are too long for CI or were asked for once before the corners count as closed. Each is a make target, and each figure below names the run that made it. Runs that were not made are listed as such.
 
+The runs below were made with the benches of their day, which started from a supply ramp and reset the ADC 15 ns after the falling clock edge. The benches now start from the running state (doc/notes/filter.md section 6), and the ADC's reset shares the clock's edges. `make variant` and `make response` write the new forms, and none of them has been run again yet.
+
 1 Convergence of HD3
 ====================
 

@@ -5,90 +5,195 @@ morel-ladder simulation time
 1 Whole-filter benches
 ======================
 
-The whole filter holds about 300 sg13_hv transistors in the schematic and 332 cap_cmim units in the integrator arrays. Every whole-filter bench is one ngspice process on one core, except the overload bench, which runs its overload and its reference tones side by side on two. Since integ3 is drawn, the filter simulates its extraction. Magic gives every finger of a transistor as its own device, 234 devices where the schematic has 81, and layout/merge_fingers.py writes each set of parallel fingers back as one device with its widths, junction areas and perimeters summed. The two netlists give the same output to 0.1 mV on the 20-period slice.
+The whole filter holds about 300 sg13_hv transistors in the schematic and 332 cap_cmim units in the integrator arrays, and every whole-filter bench simulates the extraction of integ3 with its parallel fingers merged (layout/merge_fingers.py). Each run is one ngspice process on one thread. The agreement bench runs the model's block decks beside its transient, two at a time.
 
-1.1 Time points of the slice
-----------------------------
-
-The 20-period slice (`make slice`, 31.25 us, reltol 1e-4, gear) was timed alone on the machine with the schematic integ3 and a 100 ns maximum step, and later with the extracted integ3 and a 20 ns maximum step while other runs shared the cores. The table gives ngspice's rusage figures.
+Every bench but startup starts from the filter's running state (doc/notes/filter.md section 6): the supply is up at t = 0, the floating nodes are held in the operating point, and the integrator outputs sit at the steady state of the stimulus in the ideal ladder of the netlist's capacitors. A window opens 20 periods later, once the output common mode has settled, and a least-squares fit of DC, the tones and the ladder's natural modes reads it (measure/spectrum.py). The startup bench keeps its 10 us supply ramp, measures the start-up over 75 us, 1.6 times the slowest settling of 47.7 us (ss_cold), and then overloads the running filter and measures its recovery in the same run. The table gives each bench's run.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Wall time
+   * - Bench
+     - Stimulus
+     - Window
+     - Simulated
+   * - tones
+     - 5, 20 and 40 kHz, 0.1 V peak differential each
+     - periods 20 to 67
+     - 106.25 us
+   * - hd3
+     - 10 kHz, 1 V peak differential
+     - periods 20 to 83
+     - 131.25 us
+   * - agreement
+     - 20 kHz, 0.1 V peak differential
+     - periods 20 to 51
+     - 81.25 us
+   * - supply
+     - idle
+     - 37.5 to 87.5 us
+     - 87.5 us
+   * - startup
+     - supply ramp, idle to 75 us, one 20 kHz cycle from 50 mV to vdd - 50 mV a side, then 20 kHz at 0.1 V
+     - start-up to 75 us, recovery periods 112 to 143
+     - 225 us
+
+The clock has 2 ns edges, and the ADC's track pulses start 15 ns after the rising edge. The ADC's reset now rises as the clock falls and falls as it rises, where it rose 15 ns after the falling edge before, so its four edges in each period fall on breakpoints that the clock sets anyway.
+
+2 Profile before the changes
+============================
+
+Each whole-filter bench of the landed main (commit 8dfec9e) was run once at tt and once at ss_cold with `signoff sim signoff/morel_ladder.toml BENCH --corner C --samples 0`, each in its own copy of the project, from 00:13 to 01:00 UTC on 2026-12-25. The six benches of one corner ran together, each pinned to its own core (the overload bench to two cores, the agreement bench to one core shared by its transient and its model), with the tt set first and the ss_cold set after it, and nothing else ran on the machine. `rusage all` was added after each transient of these copies only. Wall and CPU times come from /usr/bin/time around each `signoff sim`, and the time points from ngspice's rusage. The table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Simulated
+     - Wall
+     - CPU
      - Time points
      - Accepted
      - Rejected
-     - Iterations
-   * - tt, schematic integ3, 100 ns, alone
-     - 96.9 s
-     - 16,879
-     - 12,351
-     - 4,528
-     - 58,865
-   * - ss_cold, schematic integ3, 100 ns, alone
-     - 74.6 s
-     - 17,084
-     - 12,527
-     - 4,557
-     - 59,228
-   * - tt, Magic's extraction of integ3, 20 ns, shared
-     - 148.3 s
-     - 17,166
+   * - tones
+     - tt
+     - 320 us
+     - 932 s
+     - 921 s
+     - 176,101
+     - 131,908
+     - 44,193
+   * - tones
+     - ss_cold
+     - 320 us
+     - 882 s
+     - 876 s
+     - 178,807
+     - 133,379
+     - 45,428
+   * - hd3
+     - tt
+     - 302 us
+     - 980 s
+     - 969 s
+     - 182,449
+     - 136,180
+     - 46,269
+   * - hd3
+     - ss_cold
+     - 302 us
+     - 944 s
+     - 938 s
+     - 185,202
+     - 137,675
+     - 47,527
+   * - supply
+     - tt
+     - 150 us
+     - 449 s
+     - 441 s
+     - 81,516
+     - 60,806
+     - 20,710
+   * - supply
+     - ss_cold
+     - 150 us
+     - 442 s
+     - 439 s
+     - 83,149
+     - 61,739
+     - 21,410
+   * - startup
+     - tt
+     - 250 us
+     - 736 s
+     - 728 s
+     - 134,883
+     - 100,578
+     - 34,305
+   * - startup
+     - ss_cold
+     - 250 us
+     - 693 s
+     - 690 s
+     - 137,858
+     - 102,191
+     - 35,667
+   * - overload, its overload run
+     - tt
+     - 450 us
+     - 1,311 s
+     - 2,213 s with its tones run
+     - 257,915
+     - 192,922
+     - 64,993
+   * - overload, its tones run
+     - tt
+     - 320 us
      -
      -
+     - 176,101
+     - 131,908
+     - 44,193
+   * - overload, its overload run
+     - ss_cold
+     - 450 us
+     - 1,293 s
+     - 2,177 s with its tones run
+     - 262,040
+     - 194,929
+     - 67,111
+   * - overload, its tones run
+     - ss_cold
+     - 320 us
      -
-   * - tt, merged extraction of integ3, 20 ns, shared
-     - 86.3 s
      -
-     -
-     -
-     -
+     - 178,807
+     - 133,379
+     - 45,428
+   * - agreement, tones run and model on one core
+     - tt
+     - 320 us
+     - 1,310 s
+     - 1,301 s
+     - 176,101
+     - 131,908
+     - 44,193
+   * - agreement, tones run and model on one core
+     - ss_cold
+     - 320 us
+     - 1,278 s
+     - 1,272 s
+     - 178,807
+     - 133,379
+     - 45,428
 
-The count of time points hardly moves between the runs. About twelve source edges fall in every period (the clock and the ADC's track and reset pulses with their complements), and each edge forces small steps, so the cost lies in the points that the edges demand and in device evaluation, which the merged fingers cut.
+Every whole-filter run cost 2.9 to 3.2 s of CPU per simulated microsecond, at about 550 time points per microsecond (860 per clock period), a quarter of them rejected. The sign-off ran 12 tones runs (four corners and eight mismatch samples at tt), 4 hd3, 1 supply, 4 startup, 4 overload and 4 agreement runs, which at these CPU times come to about 530 core-minutes: tones 180, hd3 64, supply 7, startup 47, overload 146 and agreement 86. The overload and agreement benches each ran a tones transient that repeated the tones bench at the same corner to 0.0001 dB.
 
-1.2 Settings tried on the tones bench
--------------------------------------
+3 Changes and their figures
+===========================
 
-Each setting was run once at tt with the schematic integ3 while five to seven other runs shared the eight cores. The table gives the wall time and the 20 kHz gain.
+The changes were these:
 
-.. list-table::
-   :header-rows: 1
+- The overload moved into the startup run, which idles to 75 us before it, and is judged against the ideal ladder of the netlist, so no tones run is repeated for it.
+- The agreement bench runs one 20 kHz tone, the only tone its figure needs, for 52 periods.
+- Every bench but startup starts from the running state, and every window is fitted with the ladder's natural modes, so a window opens 20 periods after t = 0 instead of 77 to 160 periods after a supply ramp.
+- The tones window holds 48 samples and the fit resolves the 5 kHz tone in three eighths of its period, where the DFT needed all of it.
+- The ADC's reset shares its edges with the clock. In a 10-period idle slice at tt this cut the time points from 8,607 to 8,159 (5%). reltol stays 1e-4, and the 20 ns maximum step stays, because the overload needs it.
 
-   * - Setting
-     - Wall time
-     - gain_20k_db
-     - Kept
-   * - reltol 1e-4, 100 ns maximum step
-     - 934 s
-     - -3.0126
-     - no
-   * - reltol 1e-4, 20 ns maximum step
-     - 958 s
-     - -3.0126
-     - yes, an overload runs through
-   * - reltol 1e-4 to 30 us, then 1e-3 (stop, option, resume), 100 ns
-     - 864 s
-     - -3.0126
-     - no
-   * - KLU in place of Sparse 1.3 (slice, earlier record)
-     - 117 s against 106 s
-     -
-     - no
+A 100 ns maximum step cut the same slice to 8,103 points (6%), and trtol 14 to 6,791 (21%). Neither was kept, because the first failed in overload before and the second loosens the step control, which the convergence run of DR9 would have to clear first at tt and ss_cold.
 
-The looser tolerance after start-up saved 7.5% with the same figures to 0.0001 dB. It was not kept, because it was tried at one corner only and the saving is small against a setting that failed in the supply ramp at reltol 1e-3. A first try with `stop when time > 30u` and a window that started at 120 us stopped only at the first saved point after 120 us, so the stop must be set with the run saving from time zero.
+AFTER_TABLE
 
-
-2 The sign-off run
+4 The sign-off run
 ==================
 
-With 12 tones runs (four corners and eight mismatch samples), four hd3 runs, four startup runs and one supply run, the whole-filter benches need about 330 core-minutes, which is about 42 minutes on eight cores if they pack perfectly. This is over the plan's 30 minutes and under the 60 minutes that CI allows. The block benches take seconds each. The loops bench is not counted yet. The wall time of the first complete `signoff run` is recorded in section 3.
+SIGNOFF_RUN
 
-3 Recorded sign-off runs
+5 Recorded sign-off runs
 ========================
 
-The table lists the whole sign-off runs made so far, each on this machine's eight cores.
+The table lists the whole sign-off runs made so far, each on this machine's eight cores. CI refuses a run past 120 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -108,12 +213,12 @@ The table lists the whole sign-off runs made so far, each on this machine's eigh
    * - `bash .ci/run` in a clean clone of 32f8add with an empty HOME, ended 17:26 on 2026-12-24
      - 106.8 min
      - alone on the machine, with the extracted integ3, the model, agreement and overload benches; verdict SIGNOFF PASS on both configurations
+   * - the landing CI of 8dfec9e, as the issue tracker reports it
+     - 100.3 min (6016 s)
+     - CI passed
+RECORDED_RUNS
 
-The run took 33 minutes for the first two waves of whole-filter runs (twelve tones and four hd3 runs), about 10 minutes for the twenty runs of the loops bench (four corners and sixteen mismatch samples, each with up to two ngspice processes), and then about 20 minutes for the startup and supply runs, which started last. The first run was over both the 30-minute aim and the 60-minute cap. The clean-clone CI run fits the cap but not the aim, which stands as the item ci_time in signoff/pending. Since that run, mismatch samples of the loops bench measure only the class-AB integrator, which removes about two thirds of their cost.
+6 Model and loops benches
+=========================
 
-A clean-clone `bash .ci/run` of the drawn core was started at 10:00 UTC on 2026-12-24 and stopped unfinished when the session ended. Its integ3 sign-off ended SIGNOFF FAIL after 15 minutes, because the own_rules bench did not read $SIGNOFF_NETLIST, which sign-off requires of a command bench, and the planted layout fault could therefore catch nothing. The bench now reads the netlist and counts the ports that have no label in the drawn top cell. The filter's sign-off had not finished when the run was stopped. The landing CI of the same work, with the own_rules mend, passed in 84.4 minutes.
-
-4 Model and agreement benches
-=============================
-
-The model bench simulates five small decks (each OTA's static sweep with its .noise, each OTA's slew step, and the switch and resistor noise check) and the clocked and loop decks of the loops bench for each integrator, two ngspice processes at a time. At tt and at the ss_cold header with 125 C it took 200 s and 187 s of wall time, of which the clocked decks of the three integrators take 75 to 111 s each (model/blocks.py, run by hand on 2026-12-24). The sign-off runs the model bench at 125 C at each of the four corners, and again under the planted model fault. The agreement bench runs its own tones transient beside the model: at tt it took about 16 minutes (14:58 to 15:14 UTC on 2026-12-24, `signoff sim signoff/morel_ladder.toml agreement --corner tt`, with up to ten runs sharing the eight cores). The four agreement runs add about 70 core-minutes to the sign-off, and the model runs about 30.
+The model bench simulates five small decks (each OTA's static sweep with its .noise, each OTA's slew step, and the switch and resistor noise check) and the clocked and loop decks of the loops bench for each integrator, two ngspice processes at a time. At tt and at the ss_cold header with 125 C it took 200 s and 187 s of wall time, of which the clocked decks of the three integrators take 75 to 111 s each (model/blocks.py, run by hand on 2026-12-24). The sign-off runs the model at 125 C at each of the four corners and again under the planted model fault, and the agreement bench runs it at each corner's own temperature. The clocked decks of the model and of the loops bench still start from a supply ramp and run 48 periods, which is the next lever named in section 4.

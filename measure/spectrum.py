@@ -48,13 +48,17 @@ TONES = ((5e3, "gain_5k_db", 0.1, 1), (20e3, "gain_20k_db", 0.1, 1), (40e3, "att
 
 WINDOWS = {
     # 48 samples hold three eighths of a period of 5 kHz, which the fit resolves
-    "tones": Window(settle_periods=8, samples=48, tones=TONES),
+    "tones": Window(settle_periods=20, samples=48, tones=TONES),
     # 10 kHz at 64 samples is one period, with its second and third harmonics
-    "hd3": Window(settle_periods=16, samples=64, tones=((10e3, "hd3_fund_db", 1.0, 1),),
+    "hd3": Window(settle_periods=20, samples=64, tones=((10e3, "hd3_fund_db", 1.0, 1),),
                   harmonic_of=10e3),
     # one period of 20 kHz
-    "agreement": Window(settle_periods=8, samples=32, tones=((20e3, "gain_20k_db", 0.1, 1),)),
+    "agreement": Window(settle_periods=20, samples=32, tones=((20e3, "gain_20k_db", 0.1, 1),)),
 }
+
+# The output common mode of the running state settles in about 20 periods at
+# ss_cold and ss_hot (1.4 mV off its end value after 12 periods, 0.2 mV after
+# 24), so every window opens 20 periods after t = 0.
 
 # harmonics that the fit keeps with each fundamental
 KEPT_HARMONICS = (2, 3)
@@ -224,6 +228,7 @@ def measure(bench, folder, fclk, suffix="", edge=0.5, poles=(), window=None):
                            f"(limit {RESIDUAL_LIMIT * 1e6:.0f})")
     figures = tone_figures(result, window)
     figures["cm_error_mv"] = error * 1e3
+    figures["cm_drift_mv"] = drift * 1e3
     figures["transient_mv"] = result.transient_v * 1e3
     figures["residual_uv"] = result.residual_v * 1e6
     return figures

@@ -22,7 +22,7 @@ def held(time, function):
     return function(index * period + 0.5 * period - s.SAMPLE_LEAD)
 
 
-def write_wave(path, gains_db, periods=140, common_mode=VCM, tail=None, points_per_period=32):
+def write_wave(path, gains_db, periods=160, common_mode=VCM, tail=None, points_per_period=32):
     time = np.linspace(0, periods / FCLK, periods * points_per_period + 1)
 
     def tones(t):
@@ -74,7 +74,7 @@ def test_frequencies_and_names():
 
 
 def test_short_waveform_fails(tmp_path):
-    write_wave(tmp_path / "response.dat", np.zeros(len(response.BINS)), periods=120)
+    write_wave(tmp_path / "response.dat", np.zeros(len(response.BINS)), periods=140)
     with pytest.raises(s.MeasureError, match="outside the waveform"):
         response.measure(tmp_path, FCLK)
 

@@ -212,7 +212,8 @@ def test_large_natural_modes_fail(tmp_path):
 
     def function(time):
         outp, outn = tones_wave(0.1, 0.07, 0.01)(time)
-        tail = 0.5 * held(time, lambda t: 10e-3 / pole ** 8 * pole ** np.round((t + s.SAMPLE_LEAD) * FCLK - 0.5))
+        start = s.WINDOWS["tones"].settle_periods
+        tail = 0.5 * held(time, lambda t: 10e-3 / pole ** start * pole ** np.round((t + s.SAMPLE_LEAD) * FCLK - 0.5))
         return outp + tail, outn - tail
     write_wave(tmp_path / "tones.dat", function, 220)
     with pytest.raises(s.MeasureError, match="natural modes"):

@@ -63,7 +63,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 Runs too long for CI are make targets, recorded in doc/open_runs.rst: `make variant VARIANT=NAME` (the convergence run of hd3 and the ADC window runs of benches/variants.py), `make response` (the frequency response from 13 tones at once), `make hd3-mismatch CORNER=ss_cold`, `make crossings` and `make slice`. `make plots` draws the datasheet's curves from the recorded runs in doc/data/.
 
-The model of errors and noise (model/, doc/notes/model.md) is the command bench `model`: it simulates each OTA and a MIM unit at the corner, reads the capacitors, phases and polarities from the netlist that sign-off gives it, so that the extraction of integ3 counts, and prints the gains, HD3 with its attribution to each OTA, and the in-band noise estimate. The bench `agreement` runs its own tones transient beside the model at the same corner. The datasheet is doc/datasheet.md.
+The whole-filter benches tones, hd3, supply and agreement are command benches (`python3 -m measure.running BENCH`) that start the filter from its running state: the supply is up, the floating nodes are held in the operating point, and the integrator outputs sit at the steady state of the stimulus in the ideal ladder of the netlist's capacitors (doc/notes/filter.md section 6). Each window is read by a least-squares fit of DC, the tones and the ladder's natural modes. The startup bench (`python3 -m measure.startup`) ramps the supply, measures the start-up, and then overloads the running filter and measures its recovery in the same run.
+
+The model of errors and noise (model/, doc/notes/model.md) is the command bench `model`: it simulates each OTA and a MIM unit at the corner, reads the capacitors, phases and polarities from the netlist that sign-off gives it, so that the extraction of integ3 counts, and prints the gains, HD3 with its attribution to each OTA, and the in-band noise estimate. The bench `agreement` runs one 20 kHz tone through the whole filter beside the model at the same corner. The datasheet is doc/datasheet.md.
 
 ## 3 Layout of the repository
 
