@@ -171,9 +171,9 @@ The second landing was read again with a clean-clone sign-off and whole-filter r
      - The overload bench ramps the supply and starts the 1.3 V overload at t = 0, so the running filter sees about 55 us of it, and at ff_cold the input tops out at 2.95 V, 0.65 V below the 3.6 V rail.
      - moderate
      - The overload moves into the startup run, which keeps its supply ramp. The filter idles to 75 us, beyond the slowest start-up of 47.7 us at ss_cold, and then takes one 20 kHz cycle with each input from 50 mV to vdd - 50 mV about vdd/2 in opposite phases. A 20 kHz tone follows, and 32 periods after the overload its gain is held within 0.05 dB of the ideal ladder of the netlist. The run prints the input's distance from each rail and the largest move of vcm, vbcm and vbn at the sampling instants.
-     - The row overload_recovery at every corner, from the startup run (measure/startup.py), in CIRUN.
+     - The row overload_recovery at every corner, from the startup run (measure/startup.py), in the clean-clone CI run of 47b073c (02:20 to 03:04 UTC on 2026-12-25), which read 0.0024 to 0.0034 dB, inputs 50 mV from each rail, and vcm moving at most 11.0 mV (ss_cold).
    * - M7
      - The clean-clone CI run took 106.8 minutes on eight cores, with 33 whole-filter transients, eight of them copies of a tones run, each starting with 40 to 50 us of supply ramp.
      - serious
      - Every whole-filter bench but startup starts from the running state (doc/notes/filter.md section 6), the overload and agreement benches run no tones transient of their own, each window is as short as its fit allows, and the ADC's reset shares its edges with the clock. doc/simulation_time.rst holds the profile before and after.
-     - CIRUN, and the item ci_time in signoff/pending while the 30-minute aim is missed.
+     - The clean-clone CI run of 47b073c, 44.0 minutes with every row, corner, sample and fault of before, and the item ci_time in signoff/pending while the 30-minute aim is missed.

@@ -183,12 +183,181 @@ The changes were these:
 
 A 100 ns maximum step cut the same slice to 8,103 points (6%), and trtol 14 to 6,791 (21%). Neither was kept, because the first failed in overload before and the second loosens the step control, which the convergence run of DR9 would have to clear first at tt and ss_cold.
 
-AFTER_TABLE
+The before figures are those of the profile runs of section 2, and the after figures those of the clean-clone CI run of commit 47b073c (section 4). The tolerances are 0.002 dB for gains, 1 dB for HD3 (the convergence tolerance of DR9) and 2% for settling and current. The table gives them at tt and ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss_cold before
+     - ss_cold after
+     - Within tolerance
+   * - tones.gain_5k_db
+     - 0.0027
+     - 0.0029
+     - 0.0022
+     - 0.0024
+     - yes
+   * - tones.gain_20k_db
+     - -3.0102
+     - -3.0112
+     - -3.0101
+     - -3.0111
+     - yes, 0.0010 dB
+   * - tones.atten_40k_db
+     - 18.054
+     - 18.054
+     - 18.053
+     - 18.053
+     - yes
+   * - hd3.hd3_fund_db
+     - -0.0564
+     - -0.0564
+     - -0.0568
+     - -0.0568
+     - yes
+   * - hd3.hd3_dbc
+     - -105.67
+     - -104.67
+     - -101.74
+     - -100.83
+     - 1.00 dB at tt, 0.91 dB at ss_cold
+   * - hd3.hd3_v2_dbc
+     - -101.55
+     - -99.90
+     - -111.29
+     - -107.22
+     - no, 1.65 dB and 4.07 dB
+   * - supply.idd_ua
+     - 256.8
+     - 256.8
+     - 241.5
+     - not run (tt only)
+     - yes
+   * - startup.settle_us
+     - 41.401
+     - 41.401
+     - 47.651
+     - 47.651
+     - yes
+   * - agreement.gain_20k_delta_db
+     - 0.0004
+     - 0.0014
+     - 0.0003
+     - 0.0012
+     - yes, 0.0010 dB
+   * - overload_recovery
+     - 0.0025
+     - 0.0027
+     - 0.0025
+     - 0.0024
+     - new definition (section 1)
+
+The 20 kHz gain moved by 0.0010 dB because the old window, 77 periods after the supply ramp, had not settled: the fit with the ladder's modes reads -3.0112 dB in that window of the old run and in every later one (doc/notes/filter.md section 9). The agreement figure moved by the same amount, since the model's gain did not move. At ss_hot and ff_cold, HD3 moved by 2.9 and 1.4 dB (-115.93 to -113.04 and -109.09 to -107.71 dBc). HD3 at full swing lies within about 1 dB of the simulator's floor: windows of one settled run at tt that open 8 periods apart read from -104.0 to -105.9 dBc. Two 160-period hd3 runs at each of ss_hot and ss_cold (03:04 to 03:20 UTC on 2026-12-25), one with the ADC's reset on the clock's edges and one with the reset of 8dfec9e, settle the question of the reset: in every window the two read HD3 at the output within 0.5 dB of each other, and HD3 at V2 within 3 dB. The same runs show that the figure depends on where its window opens. Windows that open 20 to 96 periods after t = 0 read HD3 at the output from -111.8 to -116.4 dBc at ss_hot and from -100.6 to -103.1 dBc at ss_cold, and HD3 at V2 from -104.7 to -115.6 dBc at ss_cold, in a pattern that repeats every 32 to 64 periods. Something that the fit does not hold, at the level of the harmonic itself, leaks into the third-harmonic column, and the old bench's single window was subject to it as much. The hd3 figures therefore move by more than 1 dB between the two benches at tt (V2), ss_hot, ff_cold and ss_cold (V2), and the table records that plainly.
+
+The after table comes from the sign-off's own logs of the same CI run (ngspice's rusage in each run.log and the files' times). Wall times are those of runs that shared the eight cores with seven others, which slowed the hd3 runs most (660 s at tt against 368 s for a 125 us run on a core of its own with two other runs on the machine, 01:09 UTC).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Simulated
+     - Wall in CI
+     - Time points
+     - Accepted
+     - Rejected
+     - Points a period
+   * - tones
+     - tt
+     - 106.25 us
+     - 311 s
+     - 55,807
+     - 41,519
+     - 14,288
+     - 821 (860 before)
+   * - tones
+     - ss_cold
+     - 106.25 us
+     - 303 s
+     - 56,513
+     - 42,025
+     - 14,488
+     - 831 (873 before)
+   * - hd3
+     - tt
+     - 131.25 us
+     - 664 s
+     - 76,072
+     - 56,368
+     - 19,704
+     - 906 (944 before)
+   * - hd3
+     - ss_cold
+     - 131.25 us
+     - 672 s
+     - 77,052
+     - 57,123
+     - 19,929
+     - 917 (958 before)
+   * - supply
+     - tt
+     - 87.5 us
+     - 381 s
+     - 45,002
+     - 33,346
+     - 11,656
+     - 804 (849 before)
+   * - startup
+     - tt
+     - 225 us
+     - 827 s
+     - 123,804
+     - 91,930
+     - 31,874
+     - 860 (843 before, without the overload)
+   * - startup
+     - ss_cold
+     - 225 us
+     - 819 s
+     - 125,899
+     - 93,213
+     - 32,686
+     - 874 (862 before)
+   * - agreement, with its model beside it
+     - tt
+     - 81.25 us
+     - 502 s
+     - 42,549
+     - 31,607
+     - 10,942
+     - 818
+   * - agreement, with its model beside it
+     - ss_cold
+     - 81.25 us
+     - 486 s
+     - 43,182
+     - 32,117
+     - 11,065
+     - 830
+
+Summed over the runs of the CI run, the benches took these run-minutes (wall time of each run, one core each, the agreement runs' model decks beside them not counted): tones 63.7, hd3 43.9, agreement 32.4, supply 6.4, startup with the overload 54.7, model 16.4 and loops 46.0, 263.5 in all. The whole-filter benches took 201 run-minutes against about 530 core-minutes before, and ran 25 transients where 33 ran before.
 
 4 The sign-off run
 ==================
 
-SIGNOFF_RUN
+The clean-clone CI run of commit 47b073c (`bash .ci/run` with ../shared beside it, an empty HOME and CI=true, alone on the machine) ran from 02:20:17 to 03:04:18 UTC on 2026-12-25, 44.0 minutes (2641 s), and ended SIGNOFF PASS on both configurations. Its parts took these times: the build, the unit tests and the sign-off of integ3 236 s, the filter's rows 2032 s, and its three planted faults 375 s. The runs started in the order of the rows: the twelve tones runs at 236 s, the hd3 runs from 545 s, the agreement runs from 863 s, supply at 1122 s, the startup runs from 1209 s, then the model and loops runs, and the last loops sample ended at 2266 s. The startup runs, which start after 21 other runs, set the tail of the rows, and the model fault's four model runs set the tail of the faults.
+
+The run is 2.4 times faster than the 106.8 minutes of 32f8add but misses the 30-minute aim, so ci_time stays in signoff/pending. This was the first attempt of the issue on the sign-off's time, and its profile is this file. The levers left, largest first:
+
+- The clocked decks of the loops bench and of the model still start from a supply ramp and run 48 periods (46 and 16 run-minutes, and the model again beside each agreement run and under the model fault). Started from the running state, they would need a few periods.
+- trtol 14 cut the time points of a 10-period slice by 21%, and would need the convergence run of DR9 at tt and ss_cold before it is kept.
+- The hd3 runs took about 1.7 times as long with eight runs on the machine as on a core of their own.
+- The startup run idles to 75 us before its overload. Its recovery window could open earlier than 32 periods after the overload: at tt the fit read the gain within 0.005 dB of the ideal ladder from 20 periods on (startup run of 01:01 to 01:12 UTC).
+
+The same sign-off on two cores would need at least the 263.5 run-minutes of rows, the faults (four model runs of two processes each, about 30 core-minutes) and the build, unit tests and integ3 (about 10 core-minutes), about 300 core-minutes, so about 150 minutes, which is over CI's 120 minutes.
 
 5 Recorded sign-off runs
 ========================
@@ -216,7 +385,12 @@ The table lists the whole sign-off runs made so far, each on this machine's eigh
    * - the landing CI of 8dfec9e, as the issue tracker reports it
      - 100.3 min (6016 s)
      - CI passed
-RECORDED_RUNS
+   * - `bash .ci/run` in a clean clone of e9adb47 with an empty HOME, 01:35 to 02:20 UTC on 2026-12-25
+     - 45.0 min (2697 s)
+     - alone on the machine, with windows 8 periods after the running state; verdict SIGNOFF FAIL, because the output common mode was still drifting by 1.5 to 3.7 mV across the tones and agreement windows at ss_hot, ss_cold and tt sample 2 (doc/notes/filter.md section 11)
+   * - `bash .ci/run` in a clean clone of 47b073c with an empty HOME, 02:20 to 03:04 UTC on 2026-12-25
+     - 44.0 min (2641 s)
+     - alone on the machine, windows 20 periods after the running state; verdict SIGNOFF PASS on both configurations
 
 6 Model and loops benches
 =========================

@@ -29,7 +29,10 @@ import numpy as np
 SAMPLE_LEAD = 5e-9
 CM_LIMIT = 20e-3
 DRIFT_LIMIT = 1e-3
-RESIDUAL_LIMIT = 200e-6
+# The fit leaves under 1 uV rms in every window of the sign-off. A short window
+# takes a slow tail that is not one of the ladder's modes partly into DC and
+# the 5 kHz tone, so the limit sits low enough to see a 20 mV tail of 60 us.
+RESIDUAL_LIMIT = 20e-6
 TRANSIENT_LIMIT = 5e-3
 
 

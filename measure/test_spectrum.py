@@ -195,8 +195,8 @@ def decaying(tones, size, tau):
 
 
 def test_differential_residual_fails_an_unsettled_window(tmp_path):
-    # a 100 mV differential tail of 60 us time constant leaves over 200 uV rms
-    write_wave(tmp_path / "tones.dat", decaying(tones_wave(0.1, 0.07, 0.01), 100e-3, 60e-6), 220)
+    # a 20 mV differential tail of 60 us time constant leaves about 80 uV rms
+    write_wave(tmp_path / "tones.dat", decaying(tones_wave(0.1, 0.07, 0.01), 20e-3, 60e-6), 220)
     with pytest.raises(s.MeasureError, match="differential residual"):
         s.measure("tones", str(tmp_path), FCLK)
 

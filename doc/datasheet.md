@@ -60,26 +60,26 @@ The table gives the conditions under which the characteristics of section 5 hold
 
 ## 5 Electrical characteristics
 
-The table gives each row of the specification with its limit, the typical figure at tt and the worst figure over the corners, each with the run that made it and whether it comes from the schematic, the extracted integ3, or the model. "CI 10:00" is the clean-clone sign-off run started at 10:00 UTC on 2026-12-24, whose whole-filter benches with the extracted integ3 had finished when it was stopped. "Sign-off 00:57" is the first complete `signoff run`, which ended at 00:57 UTC on 2026-12-24 with every block from its schematic. "tt runs" are `signoff sim signoff/morel_ladder.toml BENCH --corner tt` from 07:22 to 07:48 UTC on 2026-12-24 with the extracted integ3. "Model 15:21" is the model bench at the four corners with 125 C (`signoff sim`), and "CI 15:38" the clean-clone CI run of commit 32f8add started at 15:38 UTC on 2026-12-24, whose agreement bench read these figures.
+The table gives each row of the specification with its limit, the typical figure at tt and the worst figure over the corners, each with the run that made it and whether it comes from the schematic, the extracted integ3, or the model. "CI 10:00" is the clean-clone sign-off run started at 10:00 UTC on 2026-12-24, whose whole-filter benches with the extracted integ3 had finished when it was stopped. "Sign-off 00:57" is the first complete `signoff run`, which ended at 00:57 UTC on 2026-12-24 with every block from its schematic. "tt runs" are `signoff sim signoff/morel_ladder.toml BENCH --corner tt` from 07:22 to 07:48 UTC on 2026-12-24 with the extracted integ3. "Model 15:21" is the model bench at the four corners with 125 C (`signoff sim`), "CI 15:38" the clean-clone CI run of commit 32f8add started at 15:38 UTC on 2026-12-24, and "CI 02:20" the clean-clone CI run of commit 47b073c started at 02:20 UTC on 2026-12-25, whose whole-filter benches start from the running state (doc/notes/filter.md section 6).
 
 | Row | Limit | Typical (tt) | Worst | Source and run |
 |---|---|---|---|---|
-| Gain at 20.0 kHz | -3.25 to -2.75 dB | -3.010 dB | -3.011 dB | extracted; tt runs, CI 10:00 |
-| Gain at 20.0 kHz, 8 mismatch samples at tt | -3.25 to -2.75 dB | | -3.016 dB | extracted; CI 10:00 |
-| Gain at 5 kHz | -0.15 to 0.15 dB | 0.003 dB | 0.003 dB (ss_hot) | extracted; CI 15:38 |
-| Attenuation at 40 kHz | at least 17 dB | 18.05 dB | 18.05 dB (ss_cold) | extracted; CI 15:38 |
-| HD3, 10 kHz at 2 Vpp differential output | at most -66 dBc (stretch -80 dBc) | -105.7 dBc | -101.7 dBc (ss_cold) | extracted; tt runs, CI 10:00 |
+| Gain at 20.0 kHz | -3.25 to -2.75 dB | -3.0112 dB | -3.0117 dB (ff_cold) | extracted; CI 02:20 |
+| Gain at 20.0 kHz, 8 mismatch samples at tt | -3.25 to -2.75 dB | | -3.0165 dB | extracted; CI 02:20 |
+| Gain at 5 kHz | -0.15 to 0.15 dB | 0.003 dB | 0.003 dB (ss_hot) | extracted; CI 02:20 |
+| Attenuation at 40 kHz | at least 17 dB | 18.05 dB | 18.05 dB (ss_cold) | extracted; CI 02:20 |
+| HD3, 10 kHz at 2 Vpp differential output | at most -66 dBc (stretch -80 dBc) | -104.7 dBc | -100.8 dBc (ss_cold) | extracted; CI 02:20 |
 | HD3, 8 mismatch samples at ss_cold and ff_cold | at most -66 dBc | | -99.8 dBc (ss_cold), one ff_cold sample without a figure | extracted; doc/open_runs.rst section 4 |
-| In-band output noise to 20 kHz at 125 C | at most 90 uVrms (stretch 50 uVrms) | 82.7 uVrms | 84.4 uVrms (ff_cold, low MIM) | model, estimate; model 15:21 and CI 15:38 |
-| Model gain at 20.0 kHz against the transistors | at most 0.13 dB | 0.0004 dB | 0.0009 dB (ff_cold) | model and extracted; CI 15:38 |
-| Phase margin, integ1, differential and common mode | at least 55 deg | | 82.9 and 90.7 deg (ff_cold) | loops rebuilt from the schematic; CI 15:38 |
-| Phase margin, integ2, differential and common mode | at least 55 deg | | 66.2 and 84.5 deg (ff_cold) | loops rebuilt from the schematic; CI 15:38 |
-| Phase margin, integ3, differential and common mode | at least 55 deg | 75.8 deg (differential) | 74.8 (ss_hot) and 72.2 deg (ff_cold) | loops with extracted net loads; CI 15:38 |
-| Supply current, 3.3 V, 27 C, clocked | at most 300 uA | 256.8 uA | | extracted; CI 15:38 |
-| Start-up settling from a 10 us supply ramp | at most 200 us | 41.4 us | 47.7 us (ss_cold) | extracted; tt runs, CI 15:38 |
-| 20 kHz gain after an overload of 2.6 times full scale | at most 0.05 dB from the same corner | 0.0025 dB | 0.0025 dB | extracted; CI 15:38 |
+| In-band output noise to 20 kHz at 125 C | at most 90 uVrms (stretch 50 uVrms) | 82.7 uVrms | 84.4 uVrms (ff_cold, low MIM) | model, estimate; model 15:21 and CI 02:20 |
+| Model gain at 20.0 kHz against the transistors | at most 0.13 dB | 0.0014 dB | 0.0019 dB (ff_cold) | model and extracted; CI 02:20 |
+| Phase margin, integ1, differential and common mode | at least 55 deg | | 82.9 and 90.7 deg (ff_cold) | loops rebuilt from the schematic; CI 02:20 |
+| Phase margin, integ2, differential and common mode | at least 55 deg | | 66.2 and 84.5 deg (ff_cold) | loops rebuilt from the schematic; CI 02:20 |
+| Phase margin, integ3, differential and common mode | at least 55 deg | 75.8 deg (differential) | 74.8 (ss_hot) and 72.2 deg (ff_cold) | loops with extracted net loads; CI 02:20 |
+| Supply current, 3.3 V, 27 C, clocked | at most 300 uA | 256.8 uA | | extracted; CI 02:20 |
+| Start-up settling from a 10 us supply ramp | at most 200 us | 41.4 us | 47.7 us (ss_cold) | extracted; CI 02:20 |
+| 20 kHz gain 32 periods after one 20 kHz cycle with each input from 50 mV to vdd - 50 mV | at most 0.05 dB from the ideal ladder | 0.0027 dB | 0.0034 dB (ff_cold) | extracted; CI 02:20 |
 
-Every row above was judged again by CI 15:38, which ended SIGNOFF PASS, and README.md holds its whole table. The project's own rows on the blocks (clock non-overlap and early lead, switch on-resistance, bias start-up, the cmc polarity of both OTAs, the class-AB settling and quiescent current, and integ3's DC gain against its capacitor ratio) are listed in README.md.
+Every row above was judged again by CI 02:20, which ended SIGNOFF PASS, and README.md holds its whole table. The project's own rows on the blocks (clock non-overlap and early lead, switch on-resistance, bias start-up, the cmc polarity of both OTAs, the class-AB settling and quiescent current, and integ3's DC gain against its capacitor ratio) are listed in README.md.
 
 ## 6 Typical curves
 
@@ -107,13 +107,13 @@ Layout of integ3, 374 x 361 um (layout/integ3.py, picture by layout/plot_integ3.
 
 ## 7 Application notes
 
-**ADC sampling window.** The output is held while clk is high (p1) and changes while clk is low (p2). The ADC should track from at least 15 ns after the rising clock edge, when p2 has fallen at every corner, and sample at the falling edge. The windows from 12 ns after the rising edge and to 7 ns after the falling edge were run at tt and moved the 20 kHz gain by at most 0.0015 dB and HD3 by at most 0.3 dB (doc/open_runs.rst section 2).
+**ADC sampling window.** The output is held while clk is high (p1) and changes while clk is low (p2). The ADC should track from at least 15 ns after the rising clock edge, when p2 has fallen at every corner, and sample at the falling edge. The windows from 12 ns after the rising edge and to 7 ns after the falling edge were run at tt and moved the 20 kHz gain by at most 0.0015 dB and HD3 by at most 0.3 dB (doc/open_runs.rst section 2). The benches reset the ADC's capacitors to mid-supply while the clock is low, with the reset's edges on the clock's own.
 
 **Clock.** The clock must be full swing with edges near 2 ns. The clock generator makes the non-overlapping phases itself, with a gap of at least 3.6 ns and an early-phase lead of at least 3.4 ns at every corner. A different clock frequency scales the corner with it.
 
 **Input common mode.** The benches drive the input at 1.65 V common mode through 1 kOhm a side. The input capacitors are switched to vcm, so the input common mode is rejected, but the first integrator's summing nodes move by about 0.4 times the difference between the input common mode and vcm.
 
-**Overload and recovery.** An input of 1.3 V peak a side (2.6 times full scale) for 100 us clips the integrators. The references stay within a few millivolts, and 96 clock periods after the overload ends the 20 kHz gain is within 0.003 dB of that of the same corner without it, at tt, ff_cold, ss_hot and ss_cold (row overload_recovery).
+**Overload and recovery.** One 20 kHz cycle that drives each input from 50 mV to vdd - 50 mV about vdd/2, in opposite phases, clips the integrators of the running filter. At the sampling instants from the overload's start to 32 periods after its end, vcm moves by up to 5.7 mV at tt and 11.0 mV at ss_cold, vbcm by up to 3.5 mV and vbn by up to 0.27 mV over the four corners. 32 clock periods after the overload the 20 kHz gain is within 0.0024 to 0.0034 dB of the ideal ladder of the drawn capacitors, with the ladder's own ringing still present and taken out by the fit (row overload_recovery, CI 02:20).
 
 **Start-up.** The filter needs no reset. The common-mode loops start from any state in about 25 clock periods, and the output settles within 60 us of the supply ramp at every corner.
 
@@ -126,7 +126,7 @@ The table names what is not met, as signoff/pending holds it.
 | HD3 over mismatch at the cold corners | one of 16 samples gave no figure: its output common mode sat 20.9 mV from vcm, beyond the bench's 20 mV window (doc/open_runs.rst section 4) |
 | Loops of integ2 in a mismatch sample | a mismatch sample measures integ3 alone, because the pin of integ2's operating point does not follow the sample (doc/open_runs.rst section 5) |
 | Wide-line spacing in the kit's DRC deck | the deck misses two cases of the wide-line rules on the project's test cases; the project's own rule script stands in on integ3 |
-| CI time | a clean-clone CI run takes 107 minutes on eight cores, against the 30-minute aim |
+| CI time | a clean-clone CI run takes 44 minutes on eight cores, against the 30-minute aim |
 | Noise, stretch | 84.4 uVrms against the stretch of 50 uVrms; printed, gates nothing |
 
 The kit's MIM model has no voltage coefficient, so capacitor distortion is not simulated. Charge injection and clock feedthrough are in the transistor runs but not in the model. The noise is an estimate from the model, because ngspice has no periodic noise analysis.

@@ -48,8 +48,16 @@ A fit with each mode and its first-order drift (k p^k, to follow the transistors
 
 The same fit showed that the old tones window, 77 periods after the supply ramp, had not settled: the fit with the modes read -3.0112 dB at 20 kHz there and in every later window of the same run, against -3.0102 dB from the old single-bin DFT, and the DFT read -3.0112 dB only 141 periods after the ramp. The new tones bench reads -3.0112 dB at tt.
 
-HD3 at full swing lies near the simulator's floor. In the 160-period hd3 run at tt (01:16 to 01:32 UTC), windows opening from 56 to 96 periods read -104.0 to -105.9 dBc with the modes in the fit and -104.8 to -105.6 dBc without, with about 0.6 uV rms of residual against a third harmonic of about 5.5 uV. A change of the bench that moves HD3 by less than about 1 dB cannot be told from this scatter, which is also what the convergence run of DR9 moved (0.73 dB).
+HD3 at full swing lies near the simulator's floor. In the 160-period hd3 run at tt (01:16 to 01:32 UTC), windows opening from 56 to 96 periods read -104.0 to -105.9 dBc with the modes in the fit and -104.8 to -105.6 dBc without, with about 0.6 uV rms of residual against a third harmonic of about 5.5 uV. A change of the bench that moves HD3 by less than about 1 dB cannot be told from this scatter, which is also what the convergence run of DR9 moved (0.73 dB). Runs of 160 periods at ss_hot and ss_cold (03:04 to 03:20 UTC) read HD3 at the output from -111.8 to -116.4 dBc (ss_hot) and -100.6 to -103.1 dBc (ss_cold), and at V2 from -104.7 to -115.6 dBc (ss_cold), as the window opened 20 to 96 periods after t = 0, in a pattern that repeats every 32 to 64 periods. The spread is not the start: it is as wide 60 periods on. The same runs with the ADC's reset of the old stimulus read within 0.5 dB at the output and 3 dB at V2 of these in every window, so the new reset timing is not what moved HD3 between the old and new benches. Finding the component that the fit does not hold is part of the work on HD3's sources (review finding M1).
 
 ## 10 The supply bench refused its own message
 
 The first supply run from the running state (tt, 01:01 UTC) failed on its own line "supply: not settled, CM error ...", which the run checker took for an ngspice error. The common mode had drifted 2.2 mV across a window that opened 16 periods after t = 0. The window now opens after 24 periods, and the line no longer says "error".
+
+## 11 Windows opened before the common mode had settled
+
+The first clean-clone CI run of the running-state benches (commit e9adb47, 01:35 to 02:20 UTC on 2026-12-25) failed. The tones windows opened 8 periods after t = 0 and the agreement window likewise, and at ss_hot, ss_cold and tt sample 2 the output common mode still drifted by 1.5 to 3.7 mV across them (limit 1 mV). At ss_cold it stood 1.4 mV from its end value after 12 periods, 1.0 mV after 16 and 0.2 mV after 24. The operating point holds the outputs at vdd/2 and each cmc at vbcm, while the CMFBs settle 5 to 10 mV off vcm (review finding M2), so the common mode moves by that much after t = 0. Every window now opens 20 periods after t = 0, and the CI run of 47b073c read drifts of 0.01 to 0.16 mV.
+
+## 12 What the short windows do not see
+
+The 48-sample tones window holds three eighths of a period of 5 kHz, so a slow differential tail that is not one of the ladder's modes is taken partly into the DC and 5 kHz columns of the fit instead of the residual. With the old limit of 200 uV rms, a 20 mV tail with a 60 us time constant, which the old 128-sample window refused with 430 uV, passed with 77 uV and moved the 20 kHz gain by 0.11 dB. The fit leaves under 1 uV rms in every window of the CI run of 47b073c (0.003 to 0.96 uV), so the residual limit is now 20 uV, which refuses that tail and every such tail above about 10 mV. A 5 mV tail passes with 19 uV and moves the 20 kHz gain by 0.006 dB.
