@@ -176,4 +176,4 @@ The second landing was read again with a clean-clone sign-off and whole-filter r
      - The clean-clone CI run took 106.8 minutes on eight cores, with 33 whole-filter transients, eight of them copies of a tones run, each starting with 40 to 50 us of supply ramp.
      - serious
      - Every whole-filter bench but startup starts from the running state (doc/notes/filter.md section 6), the overload and agreement benches run no tones transient of their own, each window is as short as its fit allows, and the ADC's reset shares its edges with the clock. doc/simulation_time.rst holds the profile before and after.
-     - The clean-clone CI run of 47b073c, 44.0 minutes with every row, corner, sample and fault of before, and the item ci_time in signoff/pending while the 30-minute aim is missed.
+     - The clean-clone CI runs of 47b073c and bc4a868, 44.0 and 46.9 minutes with every row, corner, sample and fault of before, and the item ci_time in signoff/pending while the 30-minute aim is missed.

@@ -350,9 +350,11 @@ Summed over the runs of the CI run, the benches took these run-minutes (wall tim
 
 The clean-clone CI run of commit 47b073c (`bash .ci/run` with ../shared beside it, an empty HOME and CI=true, alone on the machine) ran from 02:20:17 to 03:04:18 UTC on 2026-12-25, 44.0 minutes (2641 s), and ended SIGNOFF PASS on both configurations. Its parts took these times: the build, the unit tests and the sign-off of integ3 236 s, the filter's rows 2032 s, and its three planted faults 375 s. The runs started in the order of the rows: the twelve tones runs at 236 s, the hd3 runs from 545 s, the agreement runs from 863 s, supply at 1122 s, the startup runs from 1209 s, then the model and loops runs, and the last loops sample ended at 2266 s. The startup runs, which start after 21 other runs, set the tail of the rows, and the model fault's four model runs set the tail of the faults.
 
-The run is 2.4 times faster than the 106.8 minutes of 32f8add but misses the 30-minute aim, so ci_time stays in signoff/pending. This was the first attempt of the issue on the sign-off's time, and its profile is this file. The levers left, largest first:
+The clean-clone CI run of commit bc4a868, which tightens the fit's residual limit and changes nothing that is simulated, ran from 03:21:35 to 04:08:31 UTC, 46.9 minutes (2816 s), with the same table to the last digit and SIGNOFF PASS on both configurations. Its rows took 2228 s and its faults 353 s, and its runs took 287.4 run-minutes against 263.5 for the same work an hour earlier, so the machine itself varies by about 9%.
 
-- The clocked decks of the loops bench and of the model still start from a supply ramp and run 48 periods (46 and 16 run-minutes, and the model again beside each agreement run and under the model fault). Started from the running state, they would need a few periods.
+The runs are 2.3 to 2.4 times faster than the 106.8 minutes of 32f8add but miss the 30-minute aim, so ci_time stays in signoff/pending. This was the first attempt of the issue on the sign-off's time, and its profile is this file. The levers left, largest first:
+
+- The clocked decks of the loops bench and of the model still start from a supply ramp and run 48 periods. The loops bench took 46 run-minutes and the model bench 16 in the run of 47b073c, and the model runs again beside each agreement run and under the model fault. Started from the running state, those decks could run far fewer periods, which has not been tried.
 - trtol 14 cut the time points of a 10-period slice by 21%, and would need the convergence run of DR9 at tt and ss_cold before it is kept.
 - The hd3 runs took about 1.7 times as long with eight runs on the machine as on a core of their own.
 - The startup run idles to 75 us before its overload. Its recovery window could open earlier than 32 periods after the overload: at tt the fit read the gain within 0.005 dB of the ideal ladder from 20 periods on (startup run of 01:01 to 01:12 UTC).
@@ -391,6 +393,9 @@ The table lists the whole sign-off runs made so far, each on this machine's eigh
    * - `bash .ci/run` in a clean clone of 47b073c with an empty HOME, 02:20 to 03:04 UTC on 2026-12-25
      - 44.0 min (2641 s)
      - alone on the machine, windows 20 periods after the running state; verdict SIGNOFF PASS on both configurations
+   * - `bash .ci/run` in a clean clone of bc4a868 with an empty HOME, 03:21 to 04:08 UTC on 2026-12-25
+     - 46.9 min (2816 s)
+     - alone on the machine, residual limit of the fit 20 uV; the same table as 47b073c; verdict SIGNOFF PASS on both configurations
 
 6 Model and loops benches
 =========================

@@ -15,7 +15,7 @@ morel-ladder is a fully differential third-order switched-capacitor Butterworth 
 
 ## 1 Results
 
-The table is the specification table of the clean-clone CI run of commit 47b073c (`bash .ci/run` with an empty HOME, alone on the machine's eight cores, from 02:20 to 03:04 UTC on 2026-12-25, 44.0 minutes, verdict SIGNOFF PASS on both configurations), as `signoff run signoff/morel_ladder.toml` wrote it into build/signoff/morel_ladder/spec/table.md. Every whole-filter bench simulates the extracted integ3 and the model takes its capacitors from it (the cell list of signoff/morel_ladder.toml), while the other blocks are simulated from their schematics, and the status column of sign-off says "on the schematic" for every row all the same. The rows marked (model) are estimates of the model. Rows that are not met stand in signoff/pending, and a stretch row is printed and gates nothing. The datasheet is doc/datasheet.md.
+The table is the specification table of the clean-clone CI run of commit bc4a868 (`bash .ci/run` with an empty HOME, alone on the machine's eight cores, from 03:21 to 04:08 UTC on 2026-12-25, 46.9 minutes, verdict SIGNOFF PASS on both configurations), as `signoff run signoff/morel_ladder.toml` wrote it into build/signoff/morel_ladder/spec/table.md. The run of commit 47b073c (02:20 to 03:04 UTC, 44.0 minutes), which differs only in the residual limit of the fit, gave the same table to the last digit, and the figures below come from its logs. Every whole-filter bench simulates the extracted integ3 and the model takes its capacitors from it (the cell list of signoff/morel_ladder.toml), while the other blocks are simulated from their schematics, and the status column of sign-off says "on the schematic" for every row all the same. The rows marked (model) are estimates of the model. Rows that are not met stand in signoff/pending, and a stretch row is printed and gates nothing. The datasheet is doc/datasheet.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

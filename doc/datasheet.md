@@ -79,7 +79,7 @@ The table gives each row of the specification with its limit, the typical figure
 | Start-up settling from a 10 us supply ramp | at most 200 us | 41.4 us | 47.7 us (ss_cold) | extracted; CI 02:20 |
 | 20 kHz gain 32 periods after one 20 kHz cycle with each input from 50 mV to vdd - 50 mV | at most 0.05 dB from the ideal ladder | 0.0027 dB | 0.0034 dB (ff_cold) | extracted; CI 02:20 |
 
-Every row above was judged again by CI 02:20, which ended SIGNOFF PASS, and README.md holds its whole table. The project's own rows on the blocks (clock non-overlap and early lead, switch on-resistance, bias start-up, the cmc polarity of both OTAs, the class-AB settling and quiescent current, and integ3's DC gain against its capacitor ratio) are listed in README.md.
+Every row above was judged again by CI 02:20, which ended SIGNOFF PASS, and by the clean-clone CI run of commit bc4a868 (03:21 UTC on 2026-12-25) with the same figures. README.md holds the whole table. The project's own rows on the blocks (clock non-overlap and early lead, switch on-resistance, bias start-up, the cmc polarity of both OTAs, the class-AB settling and quiescent current, and integ3's DC gain against its capacitor ratio) are listed in README.md.
 
 ## 6 Typical curves
 
