@@ -42,7 +42,7 @@ The clock has 2 ns edges, and the ADC's track pulses start 15 ns after the risin
 2 Profile before the changes
 ============================
 
-Each whole-filter bench of the landed main (commit 8dfec9e) was run once at tt and once at ss_cold with `signoff sim signoff/morel_ladder.toml BENCH --corner C --samples 0`, each in its own copy of the project, from 00:13 to 01:00 UTC on 2026-12-25. The six benches of one corner ran together, each pinned to its own core (the overload bench to two cores, the agreement bench to one core shared by its transient and its model), with the tt set first and the ss_cold set after it, and nothing else ran on the machine. `rusage all` was added after each transient of these copies only. Wall and CPU times come from /usr/bin/time around each `signoff sim`, and the time points from ngspice's rusage. The table gives the figures.
+Each whole-filter bench of the landed main (commit 8dfec9e) was run once at tt and once at ss_cold with `signoff sim signoff/morel_ladder.toml BENCH --corner C --samples 0`, each in its own copy of the project, from 00:13 to 01:00 UTC on 2026-12-25. The six benches of one corner ran together, each pinned to its own core (the overload bench to two cores, the agreement bench to one core shared by its transient and its model), with the tt set first and the ss_cold set after it, on cores 0 to 6. One or two development runs shared core 7 with nothing of the profile. `rusage all` was added after each transient of these copies only. Wall and CPU times come from /usr/bin/time around each `signoff sim`, and the time points from ngspice's rusage. The table gives the figures.
 
 .. list-table::
    :header-rows: 1
