@@ -11,7 +11,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from measure import running
-from measure.loops import SimulationError, environment_path
+from measure.loops import SimulationError
 from measure.spectrum import MeasureError, environment_float
 from model.__main__ import evaluate
 from model.circuit import ModelError
@@ -28,9 +28,8 @@ def figures(model_db, transistor_db):
 
 def main():
     try:
-        header, netlist = environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST")
-        folder = environment_path("SIGNOFF_DIR")
-        fclk, temp_c = environment_float("SIGNOFF_FCLK"), environment_float("SIGNOFF_TEMP")
+        header, netlist, folder, fclk = running.environment()
+        temp_c = environment_float("SIGNOFF_TEMP")
         with ThreadPoolExecutor(max_workers=2) as pool:
             run = pool.submit(running.run, "agreement", header, netlist, folder, fclk)
             model = evaluate(header, netlist, folder / "model", fclk, temp_c)
