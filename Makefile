@@ -2,14 +2,37 @@
 # Makefile  build, simulate and sign off morel-ladder
 # ==============================================================================
 
-PYTHON  ?= python3
-CONFIG  := signoff/morel_ladder.toml
-CORNER  ?= tt
+PYTHON    := python3
+CONFIG    := signoff/morel_ladder.toml
+CORNER    ?= tt
 
-.PHONY: all build gmid capacitors layout extracted sim unit signoff test clean slice variant hd3-mismatch \
-        crossings response plots
+VENV      := build/venv
+VENV_DONE := $(VENV)/installed
+GMID      := build/gmid/gmid_all.csv
+CAPS      := build/capacitors.spice build/capacitor_loads.spice
+GDS       := build/gds/integ3.gds
+EXTRACTED := build/extracted/integ3_merged.spice
+
+# Every recipe finds the venv's python3 first, and so do the command benches
+# that signoff starts. The venv itself is made with the caller's python3.
+HOST_PATH   := $(PATH)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv build gmid capacitors layout extracted sim unit signoff test clean slice variant \
+        hd3-mismatch crossings response plots
 
 all: build
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+venv: $(VENV_DONE)
+
+$(VENV_DONE): requirements.txt
+	PATH="$(HOST_PATH)" python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Build from source
@@ -17,42 +40,54 @@ all: build
 
 build: gmid capacitors layout extracted
 
-gmid:
+gmid: $(GMID)
+
+capacitors: $(CAPS)
+
+layout: $(GDS)
+
+extracted: $(EXTRACTED)
+
+$(GMID): design/gmid.py | $(VENV_DONE)
 	$(PYTHON) design/gmid.py --out build/gmid
 
 # sign-off compares these with the committed circuits/capacitors.spice
-capacitors:
+$(CAPS) &: design/coefficients.py | $(VENV_DONE)
 	@mkdir -p build
 	$(PYTHON) design/coefficients.py --write build/capacitors.spice \
 	  --write-loads build/capacitor_loads.spice
 
 # drawn class-AB integrator, never committed
-layout:
+$(GDS): layout/integ3.py | $(VENV_DONE)
 	@mkdir -p build/gds
-	$(PYTHON) layout/integ3.py --out build/gds/integ3.gds
+	$(PYTHON) layout/integ3.py --out $@
 
 # Magic's extraction, with each set of parallel fingers as one device, which
 # the filter simulates a third faster with the same figures
-extracted: layout capacitors
+$(EXTRACTED): $(GDS) build/capacitors.spice signoff/integ3.toml layout/merge_fingers.py \
+              circuits/integ3.spice circuits/ota_ab.spice circuits/cmfb_sc.spice \
+              circuits/tgate.spice circuits/capacitors.spice
 	grep -v '^extracted' signoff/integ3.toml > build/extract_integ3.toml
 	signoff extract build/extract_integ3.toml integ3
-	$(PYTHON) layout/merge_fingers.py build/extracted/integ3.spice \
-	  build/extracted/integ3_merged.spice
+	$(PYTHON) layout/merge_fingers.py build/extracted/integ3.spice $@
 
 # ------------------------------------------------------------------------------
 # Simulation and sign-off
 # ------------------------------------------------------------------------------
 
-sim:
-	signoff sim $(CONFIG) tones --corner $(CORNER)
+sim: $(EXTRACTED) | $(VENV_DONE)
+	signoff sim $(CONFIG) tones --corner $(CORNER) --samples 0
 
-unit:
+unit: | $(VENV_DONE)
 	$(PYTHON) -m pytest
 
-# the drawn integrator first, then the filter; both verdicts are printed
-signoff:
+# The drawn integrator first, then the filter. Both verdicts and the open
+# items are printed whatever the outcome.
+signoff: build
 	status=0; signoff run signoff/integ3.toml || status=1; \
-	  signoff run $(CONFIG) || status=1; exit $$status
+	  signoff run $(CONFIG) || status=1; \
+	  echo; echo "Open items (signoff/pending)"; cat signoff/pending || status=1; \
+	  exit $$status
 
 test: build unit signoff
 
@@ -85,9 +120,10 @@ variant: build
 	  signoff sim build/variants/$(VARIANT)/run.toml $$bench --corner $(CORNER) --samples 0
 
 # 13 small tones from 5 to 160 kHz at once: make response CORNER=tt. Unlike
-# variant, it does not run build first but takes the layout and extraction of
-# integ3 as they are, so that it can run in a copy of a built tree.
-response: build/gds/integ3.gds build/extracted/integ3_merged.spice
+# variant, it builds the layout and extraction of integ3 only when they are
+# missing and otherwise takes them as they are, so that it can run in a copy
+# of a built tree.
+response: | $(GDS) $(EXTRACTED) $(VENV_DONE)
 	bench=$$($(PYTHON) benches/variants.py response) && \
 	  signoff sim build/variants/response/run.toml $$bench --corner $(CORNER) --samples 0
 
@@ -110,7 +146,7 @@ crossings: build
 # ------------------------------------------------------------------------------
 
 # noise.png only once the model's noise.csv is in doc/data
-plots:
+plots: | $(VENV_DONE)
 	$(PYTHON) doc/plots.py doc --response doc/data/response_tt.csv \
 	  --hd3 doc/data/hd3_tt.dat --startup doc/data/startup_tt.dat \
 	  $(if $(wildcard doc/data/noise.csv),--noise doc/data/noise.csv)

@@ -36,7 +36,7 @@ alterparam gn_start = $&gn_quiescent
 reset
 
 save v(outp) v(outn) v(xdut.v2p) v(xdut.v2n) v(xdut.vcm)
-tran 10n 131.25u 0 20n
+tran 10n 231.25u 0 20n
 rusage all
 wrdata hd3.dat v(outp) v(outn) v(xdut.vcm)
 wrdata hd3_v2.dat v(xdut.v2p) v(xdut.v2n) v(xdut.vcm)

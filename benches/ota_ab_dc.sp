@@ -7,6 +7,11 @@ ota_ab dc operating point, gain over the swing and cmc polarity
 * 10 mHz the input is driven by vac alone and the AC response is the
 * incremental open-loop gain at that output. A DC sweep cannot resolve it,
 * because the gain is near 120 dB and the input steps would be nanovolts.
+*
+* The cmc slope is read at 1 kHz, where the common-mode path integrates onto
+* the Miller capacitors, and it is negative for an inverting path. At DC the
+* open-loop common-mode gain is 100 to 130 dB, and at ff_cold the class-AB
+* stage is bistable over about 9 uV of cmc, so no DC window is linear.
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -43,10 +48,12 @@ einn inn vcm vidac 0 -0.5
 * cmc = vbcm + vocm - vdd/2, the level and sign of the SC-CMFB
 bocm ocm 0 v=0.5*(v(outp)+v(outn))
 ecm  cmcs vbcm ocm vcm 1
-vcmo cmc cmcs 0
+vcmo cmc cmcs dc 0 ac 0
 
-* bias guesses keep the operating point off the generator's zero-current state
+* Bias guesses keep the operating point off the generator's zero-current state.
+* The iref guess keeps rref within its vmax while the cold corners converge.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(vbnc)=1.3 v(vbp)={vdd-0.95}
+.nodeset v(iref)=0.85 v(vbn)=0.85
 
 .control
 set num_threads=1
@@ -60,24 +67,26 @@ let cmc_offset_mv = (v(cmc) - v(vbcm)) * 1e3
 let ocm_mv = (v(ocm) - v(vcm)) * 1e3
 print iq_ab_ua idd_ab_ua cmc_offset_mv ocm_mv
 
-* cmc polarity, common-mode loop opened
-* The window is centred where the open-loop output common mode crosses vcm,
-* so that a reversed loop, which latches when closed, still shows its slope.
-alter ecm gain=0
-dc vcmo -0.4 0.4 0.002
-let ocm_error = v(ocm) - v(vcm)
-meas dc cmc_balance when ocm_error=0 cross=1
-let cmc_low = cmc_balance - 0.05
-let cmc_high = cmc_balance + 0.05
-dc vcmo $&cmc_low $&cmc_high 0.005
-* the sweep can end one point short of cmc_high, so the last point is taken
-let last = length(v(ocm)) - 1
-let cmc_slope_ab = (v(ocm)[$&last] - v(ocm)[0]) / (0.005 * last)
+* balance point
+* A reversed cmc path latches the servo's loop at a rail, where the OTA has no
+* gain, so the servo is then inverted to bring the outputs back to vcm.
+if abs(ocm_mv) > 100
+  alter ecm gain=-1
+end
+op
+let cmc_balance = v(cmc) - v(vbcm)
+print cmc_balance
+
+* cmc slope
+alter vac acmag=0
+alter vcmo acmag=1
+ac lin 1 1k 1k
+let cmc_slope_ab = -imag(v(ocm) / v(cmc))
 print cmc_slope_ab
+alter vcmo acmag=0
+alter vac acmag=1
 
 * gain over +-1.2 V differential
-alter ecm gain=1
-alter vcmo dc=0
 setplot const
 let gain_worst = 1e3
 let gain_mid = 0

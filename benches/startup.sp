@@ -1,6 +1,6 @@
 morel_ladder startup: settling after power-up, then an overload and recovery
 * ==============================================================================
-* startup.sp  supply ramp, idle to 75 us, overload, 20 kHz after it
+* startup.sp  supply ramp, idle, overload, 20 kHz after it
 * ==============================================================================
 
 .include circuits/capacitors.spice
@@ -18,9 +18,10 @@ vsupply vdd 0 pwl(0 0 10u {vdd})
 .param overload_end   = {overload_start + 50u}
 .param swing          = {vdd / 2 - 50m}
 
-* Overload: one 20 kHz cycle from 75 us, each side from 50 mV to vdd - 50 mV
-* about vdd/2 in opposite phases. The second sine starts a cycle later in
-* antiphase and cancels the first exactly.
+* Overload: one 20 kHz cycle from overload_start, each side from 50 mV to
+* vdd - 50 mV about vdd/2 in opposite phases. The second sine starts a cycle
+* later in antiphase and cancels the first exactly. measure/startup.py sets
+* overload_start to 225 us when the filter has not settled by 75 us.
 vshift ovc   vss pulse(0 {vdd / 2 - vcm_in} {overload_start} 1n 1n {overload_end - overload_start - 1n} 1)
 vovp1  ovp1  ovc sin(0 {swing} 20k {overload_start})
 vovp2  ovp2  ovp1 sin(0 {-swing} 20k {overload_end})
@@ -37,7 +38,7 @@ rsn tonen inn {rsrc}
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.vcm) v(xdut.vbcm) v(xdut.vbn) v(tonep) v(tonen)
-tran 10n 225u 0 20n uic
+tran 10n 304.6875u 0 20n uic
 rusage all
 wrdata startup.dat v(outp) v(outn) v(xdut.vcm)
 wrdata references.dat v(xdut.vcm) v(xdut.vbcm) v(xdut.vbn)

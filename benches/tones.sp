@@ -40,7 +40,7 @@ alterparam gn_start = $&gn_quiescent
 reset
 
 save v(outp) v(outn) v(xdut.vcm)
-tran 10n 106.25u 0 20n
+tran 10n 231.25u 0 20n
 rusage all
 wrdata tones.dat v(outp) v(outn) v(xdut.vcm)
 .endc

@@ -177,3 +177,58 @@ The second landing was read again with a clean-clone sign-off and whole-filter r
      - serious
      - Every whole-filter bench but startup starts from the running state (doc/notes/filter.md section 6), the overload and agreement benches run no tones transient of their own, each window is as short as its fit allows, and the ADC's reset shares its edges with the clock. doc/simulation_time.rst holds the profile before and after.
      - The clean-clone CI runs of 47b073c and bc4a868, 44.0 and 46.9 minutes with every row, corner, sample and fault of before, and the item ci_time in signoff/pending while the 30-minute aim is missed.
+
+5 Review of the third landing
+=============================
+
+The running-state benches, their least-squares windows and the overload in the startup run were read again, and each finding was reproduced on synthetic waveforms through the project's own fit. The table gives each finding with its failing case, the fix and the test or run that covers it. The unit tests of measure/test_windows.py and measure/test_startup.py run each bench as the sign-off does (`measure.running.run` and `measure.startup.run` with the ideal ladder of the netlist), with a written waveform in place of ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The 48-sample tones window holds three eighths of a 5 kHz period, and with the ladder's modes in the fit a 7 mV differential ramp over 75 us moved gain_5k by -0.152 dB and a 20 mV tail of 60 us by +0.028 dB, both with every settling check passed.
+     - serious
+     - The tones window at a corner holds 128 samples, a whole period of 5 kHz, four of 20 kHz and eight of 40 kHz. Both cases are refused there, with the fitted modes at 16.4 mV and 10.9 mV against the 5 mV limit. A mismatch sample is judged on the 20 kHz gain alone, so its run stops after 52 periods and prints that figure only, with a note in its log. There the ramp moves the 20 kHz gain by 0.0057 dB and the tail by 0.0087 dB.
+     - measure/test_windows.py: both cases through `running.run("tones")` at a corner and in a sample, the whole window read against the ideal ladder within 0.0001 dB, and the shorter run of a sample.
+   * - N2
+     - The transient figure was the fitted modal sum at the window's first sample, where the sine half of the complex mode is zero, so 100 mV of it read 0.000 mV and passed.
+     - serious
+     - The figure is the peak of the fitted modal part over the whole window.
+     - measure/test_windows.py: the sine half at 30 mV (14.2 mV peak) and a real mode against the cosine half of the pair, zero at the first sample (7.4 mV peak), are both refused, and 1 mV of the pair reads its own peak.
+   * - N3
+     - The recovery window opened 32 periods after the overload, allowed 0.5 V of modes and was judged by the 20 kHz gain alone, so a 10 mV differential tail of 200 us moved the gain by 0.044 dB and passed. The datasheet quoted a bench that is gone.
+     - serious
+     - The startup bench prints recovery_periods, the periods from the overload's end until the differential output stays within 1 mV of the ideal ladder's steady response to the tone after it. The project row overload_recovery_time holds it to 107 periods, the ideal ladder's 91-period ring-down from rail-to-rail states at 3.6 V and a margin of 16. The run lasts 115 periods after the overload, and the gain row reads its last 32 periods with the normal 5 mV limit on the modes. The datasheet quotes its figures from their runs.
+     - measure/test_startup.py: the ideal ladder's own recovery from the bench's stimulus reads 83 to 85 periods, and the 10 mV tail reads 108 periods, over the limit. model/test_ladder.py: the clipped ring-down of the designed ladder is 91 periods at 3.6 V.
+   * - N4
+     - Over one 10 kHz period the mode columns carry 1.97 of HD4 and 0.72 of HD5 into HD3, so HD3 of -100 dBc beside HD5 of -110 dBc read -98.4 to -102.1 dBc as the window moved, and HD3 of -70 dBc beside HD5 of -88 dBc left 25 uV of residual and gave no figure.
+     - serious
+     - The hd3 window holds two periods of 10 kHz (128 samples), and the fit holds every harmonic below 320 kHz and the alternating column at 320 kHz beside DC and the modes, so no harmonic is left to leak. Its residual limit is 2.5 uV, so a differential tail that could move HD3 of -110 dBc by more than about 2 dB is refused.
+     - measure/test_windows.py: HD3 of -100 dBc beside HD4 or HD5 of -110 dBc at eight phases reads -100.00 dBc, HD3 of -70 dBc beside HD5 of -88 dBc reads -70.00 dBc, and HD3 of -110 dBc beside a 0.1 mV tail of 60 us is refused with 12.3 uV of residual. The window-start scan at ss_cold is in doc/notes/filter.md section 14.
+   * - N5
+     - settle_us was read from the 48 samples before the overload at 75 us with 8 settled samples, so a start-up of 64 to 200 us gave no figure.
+     - moderate
+     - A filter that has not settled by 75 us runs again with the overload at 225 us. A filter that settles as today runs once.
+     - measure/test_startup.py: a start-up that settles at 150 us reads 150 us from the second run, and one that settles at 300 us fails.
+   * - N6
+     - ota_ab_dc read the class-AB cmc slope as -33, -30, -30 and -36 V/V at tt, ss_cold, ss_hot and ff_cold, exactly vdd over its 0.1 V sweep, and at ss_cold its operating points came from ngspice's transient fallback.
+     - minor
+     - The open-loop common-mode gain about the balance point is 100 to 130 dB, so the linear range of cmc is a few microvolts, and at ff_cold the class-AB stage is bistable over about 9 uV of cmc, so no DC window gives the sign there. The slope is read at 1 kHz at the closed loop's balance point, where the path integrates onto the Miller capacitors, and the bench solves no open-loop operating point (doc/notes/ota_ab.md section 9).
+     - ota_ab_dc at the four corners (07:15 UTC on 2026-12-25): -2353, -2509, -1663 and -3182 V/V at tt, ss_cold, ss_hot and ff_cold, no transient operating point in any log. The planted fault tests/faults/ota3_cm_polarity.patch read +2407 V/V at tt and +3267 V/V at ff_cold, and it is a [[fault]] of the sign-off at every corner.
+   * - N7
+     - The CI log held no line of signoff/pending.
+     - minor
+     - `make signoff`, which `make test` and so .ci/run call, prints the list after both verdicts, whatever they are, and fails when the file is missing.
+     - The clean-clone CI run recorded in doc/simulation_time.rst.
+   * - N8
+     - In a fresh clone, `make sim` stopped at once because it built nothing that it simulated, and the Python packages came only from .ci/run.
+     - moderate
+     - make builds the venv in build/venv from requirements.txt, the capacitor arrays, the layout of integ3 and its extraction before it simulates, and runs every recipe with the venv first on PATH. .ci/run calls `make test`.
+     - In a copy of the tree without build/ and with an empty HOME, `make sim` built everything and printed the tt gains (07:17 to 07:39 UTC on 2026-12-25, with mismatch samples then), and `make build unit` passed. The clean-clone CI run recorded in doc/simulation_time.rst.

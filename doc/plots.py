@@ -35,6 +35,8 @@ DPI = 100
 
 # frequency, gain in dB
 SPECIFICATION = ((5e3, 0.0), (20e3, -3.0), (40e3, -17.0))
+# one period of 10 kHz, whose harmonics fall on bins and need no taper
+HD3_PLOT_SAMPLES = 64
 
 
 class InputError(Exception):
@@ -93,14 +95,13 @@ def adc_instants(time):
 
 
 def hd3_instants(time):
-    """The last hd3 window of ADC instants within the waveform.
+    """The last period of 10 kHz in ADC instants within the waveform.
 
-    Counted back from the waveform's end, this is the bench's own window for
-    a run of the present deck. It is also the window of doc/data/hd3_tt.dat,
-    cut from the earlier deck that started from a supply ramp and was sampled
-    from period 128.
+    This is the second half of the bench's own two-period window for a run of
+    the present deck, and the window of doc/data/hd3_tt.dat, cut from an
+    earlier deck that started from a supply ramp and was sampled from period 128.
     """
-    samples = spectrum.WINDOWS["hd3"].samples
+    samples = HD3_PLOT_SAMPLES
     instants = adc_instants(time)
     if instants.size < samples:
         raise InputError(f"the waveform holds {instants.size} ADC instants, fewer than {samples}")

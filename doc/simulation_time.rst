@@ -354,7 +354,7 @@ The clean-clone CI run of commit bc4a868, which tightens the fit's residual limi
 
 The runs are 2.3 to 2.4 times faster than the 106.8 minutes of 32f8add but miss the 30-minute aim, so ci_time stays in signoff/pending. This was the first attempt of the issue on the sign-off's time, and its profile is this file. The levers left, largest first:
 
-- The clocked decks of the loops bench and of the model still start from a supply ramp and run 48 periods. The loops bench took 46 run-minutes and the model bench 16 in the run of 47b073c, and the model runs again beside each agreement run and under the model fault. Started from the running state, those decks could run far fewer periods, which has not been tried.
+- The clocked decks of the loops bench and of the model still start from a supply ramp and run 48 periods. The loops bench took 46 run-minutes and the model bench 16 in the run of 47b073c, and the model runs again beside each agreement run and under the model fault. Started from the running state, those decks could run far fewer periods, which had not been tried then and is now done (section 6).
 - trtol 14 cut the time points of a 10-period slice by 21%, and would need the convergence run of DR9 at tt and ss_cold before it is kept.
 - The hd3 runs took about 1.7 times as long with eight runs on the machine as on a core of their own.
 - The startup run idles to 75 us before its overload. Its recovery window could open earlier than 32 periods after the overload: at tt the fit read the gain within 0.005 dB of the ideal ladder from 20 periods on (startup run of 01:01 to 01:12 UTC).
@@ -400,4 +400,38 @@ The table lists the whole sign-off runs made so far, each on this machine's eigh
 6 Model and loops benches
 =========================
 
-The model bench simulates five small decks (each OTA's static sweep with its .noise, each OTA's slew step, and the switch and resistor noise check) and the clocked and loop decks of the loops bench for each integrator, two ngspice processes at a time. At tt and at the ss_cold header with 125 C it took 200 s and 187 s of wall time, of which the clocked decks of the three integrators take 75 to 111 s each (model/blocks.py, run by hand on 2026-12-24). The sign-off runs the model at 125 C at each of the four corners and again under the planted model fault, and the agreement bench runs it at each corner's own temperature. The clocked decks of the model and of the loops bench still start from a supply ramp and run 48 periods, which is the next lever named in section 4.
+The model bench simulates five small decks (each OTA's static sweep with its .noise, each OTA's slew step, and the switch and resistor noise check) and the clocked and loop decks of the loops bench for each integrator, two ngspice processes at a time. At tt and at the ss_cold header with 125 C it took 200 s and 187 s of wall time, of which the clocked decks of the three integrators take 75 to 111 s each (model/blocks.py, run by hand on 2026-12-24). The sign-off runs the model at 125 C at each of the four corners and again under the planted model fault, and the agreement bench runs it at each corner's own temperature. The clocked decks of the model and of the loops bench now start from the running state and run 16 periods, in place of a 5 us supply ramp and 48 periods (doc/notes/loops.md section 3), with the same figures. The table gives `signoff sim` runs of each bench on 2026-12-25, before in a pristine copy of cc9f700 and after in the changed copy, on a machine that other work shared at a load of 12 to 21, so the CPU times compare better than the wall times. The loops run at tt before was followed by mismatch samples that were stopped, so its wall time is read from its files' times and its CPU time is not known.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Before, wall and CPU
+     - After, wall and CPU
+   * - loops
+     - tt
+     - 214 s (07:09 to 07:13 UTC)
+     - 110 s, 126 s (07:26 to 07:28 UTC)
+   * - loops
+     - ss_cold
+     - 283 s, 341 s (07:21 to 07:26 UTC)
+     - 107 s, 127 s (07:29 to 07:31 UTC)
+   * - model
+     - tt at 125 C
+     - 204 s, 343 s (07:07 to 07:11 UTC)
+     - 124 s, 148 s (07:26 to 07:29 UTC)
+   * - model
+     - ss_cold at 125 C
+     - 276 s, 343 s (07:21 to 07:26 UTC)
+     - 114 s, 144 s (07:29 to 07:31 UTC)
+   * - loops
+     - ff_cold
+     - 239 s, 357 s (07:33 to 07:38 UTC)
+     - 112 s, 136 s (07:31 to 07:33 UTC)
+   * - loops
+     - ss_hot
+     - 224 s, 317 s (07:33 to 07:38 UTC)
+     - 102 s, 120 s (07:31 to 07:33 UTC)
+
+The clocked deck of integ3 at tt, run alone with ngspice, took 120 s before and 44 s after (07:38 to 07:41 UTC). Both ran about 2.5 s a period, so the first operating point and the reset cost about 4 s, and the clocked decks now take about a third of their time. The loop cases, 1 to 15 s each, and the model's other decks are unchanged.

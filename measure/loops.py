@@ -43,10 +43,16 @@ SWITCH_MODEL = "tgate"
 WIRE_MODELS = ("cparasitic", "cap_cmim")
 QUIESCENT_DEVICES = {"ota_ab": ("xmopp", "xmopn")}
 
+# class-AB output gates held at the quiescent level of their replica in the
+# clocked run's operating point, and each replica's level before it is read
+OUTPUT_GATES = {"ota_ab": {"gpp": "rp", "gpn": "rp", "gnp": "rn", "gnn": "rn"}}
+REPLICA_GUESS = {"rp": "{vdd - 0.7}", "rn": "0.65"}
+CMC_GUESS = "0.85"
+
 PIN_HENRY = 1e6
-RAMP = 5e-6
 CM_TOLERANCE = 10e-3
-SETTLE_PERIODS = 48
+# periods of the clocked run from the running state (doc/notes/loops.md section 3)
+SETTLE_PERIODS = 16
 SETTLE_DRIFT = 1e-3
 DRIFT_PERIODS = 5
 SWEEP = "dec 40 1k 1g"
@@ -64,6 +70,8 @@ INJECTIONS = {
 ERROR_PATTERN = re.compile(
     r"^.*(\berror\b|aborted|timestep too small|no such vector|"
     r"unknown subckt|could not find)", re.IGNORECASE | re.MULTILINE)
+# ngspice drops an .ic on a missing node with no more than a warning
+START_FAULTS = re.compile(r"^.*(IC on non-existent node|transient op started).*$", re.IGNORECASE | re.MULTILINE)
 VALUE_PATTERN = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.MULTILINE)
 
 
@@ -190,6 +198,13 @@ def check_log(text, returncode, what):
     if returncode != 0:
         raise SimulationError(f"{what}: ngspice exited with {returncode}")
     match = ERROR_PATTERN.search(text)
+    if match:
+        raise SimulationError(f"{what}: {match.group(0).strip()}")
+
+
+def check_start(text, what):
+    """A run from the running state fails on a dropped hold or a transient operating point."""
+    match = START_FAULTS.search(text)
     if match:
         raise SimulationError(f"{what}: {match.group(0).strip()}")
 
@@ -656,6 +671,42 @@ def state_nets(bench, dut):
     return nets
 
 
+def running_state_lines(bench, dut):
+    """.ic and .param lines that hold the floating nodes of the clocked run at t = 0, the end of a p2.
+
+    The summing nodes and the outputs sit at vdd/2, cmc at vbcm and the
+    class-AB output gates at their replicas' levels, which the deck reads from
+    a first operating point (start_reads). The clock phases sit at their p2
+    levels, and the ADC capacitors at vref.
+    """
+    driven = [dut.nets[port] for port in dut.outputs]
+    gates = OUTPUT_GATES.get(dut.ota.model, {})
+    replicas = sorted(set(gates.values()))
+    lines = [".option noopiter", f".param cmc_start = {CMC_GUESS}",
+             *(f".param {replica}_start = {REPLICA_GUESS[replica]}" for replica in replicas), ""]
+    held = {net: "{vdd / 2}" for net in (*dut.inputs, *driven)}
+    held[dut.control] = "{cmc_start}"
+    held.update({f"{dut.ota.name}.{gate}": f"{{{replica}_start}}" for gate, replica in gates.items()})
+    lines.append(".ic " + " ".join(f"v({net})={level}" for net, level in held.items()))
+    high = clock_high("p2")
+    lines.append(".ic " + " ".join(f"v({net})={{vdd}}" if net in high else f"v({net})=0" for net in CLOCK_NETS))
+    if drives_output(bench, dut):
+        adc = bench.stimulus_line("xadc").split()[0].lower()
+        lines.append(f".ic v({adc}.adcp)={{vdd / 2}} v({adc}.adcn)={{vdd / 2}}")
+    return lines
+
+
+def start_reads(dut, vbcm):
+    """Control lines that read the held levels from a first operating point and reset the deck with them."""
+    reads = {"cmc_start": vbcm}
+    gates = OUTPUT_GATES.get(dut.ota.model, {})
+    reads.update({f"{replica}_start": f"{dut.ota.name}.{replica}" for replica in sorted(set(gates.values()))})
+    lines = ["tran 1n 1n"]
+    for name, net in reads.items():
+        lines += [f"let {name}_read = v({net})[0]", f"alterparam {name} = $&{name}_read"]
+    return lines + ["reset"]
+
+
 def clocked_deck(bench, dut):
     driven = [dut.nets[port] for port in dut.outputs]
     lines = common_lines(bench, dut, "p2", f"loops {dut.name} clocked common mode", False)
@@ -665,18 +716,18 @@ def clocked_deck(bench, dut):
         lines += [bench.stimulus_line(name) for name in ("vtrack", "vtrackb", "vreset", "vresetb")]
     lines += [bench.top_element("clkgen").text()]
 
-    # The summing and CMFB nodes have no DC path of their own, and an operating
-    # point held by initial conditions does not converge for the ota_ab at the
-    # cold corners. The run therefore powers up from zero, as the filter does.
-    supply = "vsupply vdd 0 {vdd}"
-    if supply not in lines:
-        raise NetlistError("clocked deck lacks its supply line")
-    lines[lines.index(supply)] = f"vsupply vdd 0 pwl(0 0 {RAMP:g} {{vdd}})"
+    # The summing and CMFB nodes have no DC path of their own, so the run
+    # starts from the running state, as the whole-filter benches do: the
+    # supply is up, and the operating point holds the floating nodes where the
+    # design keeps them and releases them at t = 0.
+    vbcm = deck_net(dut.nets[dut.cmfb.nodes[6]], set(driven)) if dut.cmfb.nodes[6] in dut.nets else dut.cmfb.nodes[6]
+    lines += ["", "* running state at t = 0", *running_state_lines(bench, dut)]
     stop = SETTLE_PERIODS / bench.fclk + 20e-9
     nets = state_nets(bench, dut)
-    lines += ["", ".option method=gear reltol=1e-4", "", ".control", "set num_threads=1",
+    lines += ["", ".option method=gear reltol=1e-4", "", ".control", "set num_threads=1", "",
+              "* levels of the running state from a first operating point", *start_reads(dut, vbcm), "",
               "save " + " ".join(f"v({net})" for net in nets),
-              f"tran 2n {stop:.6g} 0 10n uic",
+              f"tran 2n {stop:.6g} 0 10n",
               f"wrdata clocked.data v({driven[0]}) v({driven[1]}) v({dut.control})"]
     names = []
     for phase, (_, instant) in sample_instants(bench.fclk).items():
@@ -756,7 +807,9 @@ class Sample:
 def clocked_samples(bench, runner, dut):
     folder = bench.folder / f"{dut.name}_clocked"
     deck, nets, names = clocked_deck(bench, dut)
-    values = read_values(runner.run(folder, deck), names)
+    text = runner.run(folder, deck)
+    check_start(text, folder.name)
+    values = read_values(text, names)
     time, (positive, negative, control) = read_wrdata(folder / "clocked.data", 3)
     samples = {}
     for phase, instants in sample_instants(bench.fclk).items():

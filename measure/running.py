@@ -8,17 +8,20 @@ CMFB and ADC nodes sit where the design holds them (benches/running_state.spice)
 and the integrator outputs sit at the steady state of the bench's stimulus in
 the ladder of the netlist's own capacitors, with ideal OTAs. What the
 transistors do otherwise decays in the ladder's natural modes, which the
-window's fit takes out. It exits non-zero, printing no figure, when the
-netlist, the run or the window fails.
+window's fit takes out. In a mismatch sample ($SIGNOFF_SEED set) a bench
+with a sample window runs only as long as that window and prints only its
+figures. It exits non-zero, printing no figure, when the netlist, the run or
+the window fails.
 """
 
+import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from measure import spectrum
-from measure.loops import ROOT, VALUE_PATTERN, Runner, SimulationError, environment_path
+from measure.loops import ROOT, VALUE_PATTERN, Runner, SimulationError, check_start, environment_path
 from measure.spectrum import MeasureError
 from model import ladder
 from model.circuit import ModelError
@@ -29,8 +32,9 @@ CIRCUITS = ROOT / "circuits"
 # output nets of each integrator in the benches, positive side first
 OUTPUTS = (("xdut.v1p", "xdut.v1n"), ("xdut.v2p", "xdut.v2n"), ("outp", "outn"))
 
-# ngspice drops an .ic on a missing node with no more than a warning
-LOG_FAULTS = re.compile(r"^.*(IC on non-existent node|transient op started).*$", re.IGNORECASE | re.MULTILINE)
+# the bench's transient, apart from the first operating point's tran 1n 1n
+TRAN_LINE = re.compile(r"^(tran \S+ )(\S+)( 0 \S+(?: uic)?)$", re.MULTILINE)
+
 
 
 @dataclass(frozen=True)
@@ -80,10 +84,26 @@ def state_lines(states):
     return lines
 
 
+def shortened(deck, window, fclk):
+    """The deck with its transient stopped at the end of `window`, half a period after its last sample."""
+    return with_stop(deck, window.periods / fclk)
+
+
+def with_stop(deck, stop):
+    """The deck with its bench transient stopped at `stop` s."""
+    text, count = TRAN_LINE.subn(lambda match: f"{match.group(1)}{stop * 1e6:.6g}u{match.group(3)}", deck)
+    if count != 1:
+        raise MeasureError(f"the deck holds {count} bench transients, expected 1")
+    return text
+
+
+def in_sample():
+    return bool(os.environ.get("SIGNOFF_SEED", "").strip())
+
+
 def check_log(text, what):
-    match = LOG_FAULTS.search(text)
-    if match:
-        raise SimulationError(f"{what}: {match.group(0).strip()}")
+    """A dropped hold or a transient operating point fails the run."""
+    check_start(text, what)
 
 # ------------------------------------------------------------------------------
 # Run
@@ -106,6 +126,11 @@ def run(name, header, netlist, folder, fclk, runner=None, deck=None):
     model = ideal_ladder(netlist, fclk)
     states = model.held_states(bench.tones, fclk)
     deck = deck_text(Path(deck) if deck else ROOT / bench.deck, header, netlist, state_lines(states))
+    window = spectrum.SAMPLE_WINDOWS.get(name) if in_sample() else None
+    if window:
+        print(f"running: mismatch sample, {name} runs {window.periods} periods for "
+              f"{', '.join(window.printed)} alone", file=sys.stderr)
+        deck = shortened(deck, window, fclk)
     text = (runner or Runner(workers=1)).run(folder / name, deck)
     check_log(text, name)
     if not bench.spectrum:
@@ -113,7 +138,7 @@ def run(name, header, netlist, folder, fclk, runner=None, deck=None):
         if not figures:
             raise MeasureError(f"{name}: the deck printed no figure")
         return figures
-    return spectrum.bench_figures(name, str(folder / name), fclk, model.poles())
+    return spectrum.bench_figures(name, str(folder / name), fclk, model.poles(), window)
 
 
 def main(argv=None):

@@ -4,14 +4,15 @@
 """Post-processing of the filter benches.
 
 The benches start from the filter's running state, so a window holds the
-tones, their low harmonics and what is left of the start: a sum of the
-ladder's natural modes. `measure` samples the output once per clock period
-at the ADC's sampling instant, fits DC, every tone and, where the bench
-names them, the ladder's natural modes, and
-judges the settling from the common mode, its drift, the size of the modes
-at the window's start and the fit's residual. A window that fails any of
-these gives no figure. `python3 -m measure.spectrum BENCH` does the same for
-a waveform already in $SIGNOFF_DIR, without modes.
+tones, their harmonics and what is left of the start: a sum of the ladder's
+natural modes. `measure` samples the output once per clock period at the
+ADC's sampling instant, fits DC, every tone (and, for a harmonic window,
+every harmonic to the Nyquist frequency) and, where the bench names them,
+the ladder's natural modes, and judges the settling from the common mode,
+its drift, the peak of the fitted modes over the window and the fit's
+residual. A window that fails any of these gives no figure.
+`python3 -m measure.spectrum BENCH` does the same for a waveform already in
+$SIGNOFF_DIR, without modes.
 """
 
 import math
@@ -29,11 +30,14 @@ import numpy as np
 SAMPLE_LEAD = 5e-9
 CM_LIMIT = 20e-3
 DRIFT_LIMIT = 1e-3
-# The fit leaves under 1 uV rms in every window of the sign-off. A short window
-# takes a slow tail that is not one of the ladder's modes partly into DC and
-# the 5 kHz tone, so the limit sits low enough to see a 20 mV tail of 60 us.
+# The fit leaves under 1 uV rms in every tones window of the sign-off. A slow
+# tail that is not one of the ladder's modes leaves its curvature here, so the
+# limit refuses every such tail that could move a gain by 0.01 dB.
 RESIDUAL_LIMIT = 20e-6
 TRANSIENT_LIMIT = 5e-3
+# With every harmonic in the fit, what is left of a slow tail reaches HD3 at
+# about a quarter of the residual, and the HD3 aim of -110 dBc is 3.16 uV.
+HARMONIC_RESIDUAL_LIMIT = 2.5e-6
 
 
 @dataclass(frozen=True)
@@ -45,26 +49,35 @@ class Window:
     tones: tuple
     harmonic_of: float = 0.0
     transient_limit: float = TRANSIENT_LIMIT
+    residual_limit: float = RESIDUAL_LIMIT
+    # figures that the window prints, every tone's if empty
+    printed: tuple = ()
+
+    @property
+    def periods(self):
+        return self.settle_periods + self.samples
 
 
 TONES = ((5e3, "gain_5k_db", 0.1, 1), (20e3, "gain_20k_db", 0.1, 1), (40e3, "atten_40k_db", 0.1, -1))
 
+# The output common mode of the running state settles in about 20 periods at
+# ss_cold and ss_hot (1.4 mV off its end value after 12 periods, 0.2 mV after
+# 24), so every window opens 20 periods after t = 0.
 WINDOWS = {
-    # 48 samples hold three eighths of a period of 5 kHz, which the fit resolves
-    "tones": Window(settle_periods=20, samples=48, tones=TONES),
-    # 10 kHz at 64 samples is one period, with its second and third harmonics
-    "hd3": Window(settle_periods=20, samples=64, tones=((10e3, "hd3_fund_db", 1.0, 1),),
-                  harmonic_of=10e3),
+    # one whole period of 5 kHz, in which a slow tail cannot pass for the tone
+    "tones": Window(settle_periods=20, samples=128, tones=TONES),
+    # two periods of 10 kHz, so that the modes stay apart from the harmonics
+    "hd3": Window(settle_periods=20, samples=128, tones=((10e3, "hd3_fund_db", 1.0, 1),),
+                  harmonic_of=10e3, residual_limit=HARMONIC_RESIDUAL_LIMIT),
     # one period of 20 kHz
     "agreement": Window(settle_periods=20, samples=32, tones=((20e3, "gain_20k_db", 0.1, 1),)),
 }
 
-# The output common mode of the running state settles in about 20 periods at
-# ss_cold and ss_hot (1.4 mV off its end value after 12 periods, 0.2 mV after
-# 24), so every window opens 20 periods after t = 0.
-
-# harmonics that the fit keeps with each fundamental
-KEPT_HARMONICS = (2, 3)
+# A mismatch sample is judged on the 20 kHz gain alone, which one period of
+# 20 kHz resolves.
+SAMPLE_WINDOWS = {
+    "tones": Window(settle_periods=20, samples=32, tones=TONES, printed=("gain_20k_db",)),
+}
 
 
 class MeasureError(Exception):
@@ -139,14 +152,20 @@ def mode_columns(count, poles):
     return columns
 
 
-def fit(samples, instants, frequencies, poles=()):
-    """Peak amplitude of each frequency, the modes' size at the first sample and the residual, in V."""
+def fit(samples, instants, frequencies, poles=(), nyquist=False):
+    """Peak amplitude of each frequency, the peak of the fitted modes over the window and the residual, in V.
+
+    nyquist: one more column that alternates from sample to sample, which
+    holds whatever the samples carry at half the clock.
+    """
     samples = np.asarray(samples, dtype=float)
     count = samples.size
     columns = [np.ones(count)]
     for frequency in frequencies:
         angle = 2 * np.pi * frequency * np.asarray(instants)
         columns += [np.cos(angle), np.sin(angle)]
+    if nyquist:
+        columns.append((-1.0) ** np.arange(count))
     tones = len(columns)
     columns += mode_columns(count, poles)
     if len(columns) >= count:
@@ -160,7 +179,11 @@ def fit(samples, instants, frequencies, poles=()):
     left = samples - matrix @ solution
     amplitudes = {frequency: float(np.hypot(solution[1 + 2 * n], solution[2 + 2 * n]))
                   for n, frequency in enumerate(frequencies)}
-    transient = float(abs(matrix[0, tones:] @ solution[tones:])) if len(columns) > tones else 0.0
+
+    # The sine half of a complex mode is zero at the first sample and a real
+    # mode can cancel its cosine half there, so the whole window counts.
+    modal = matrix[:, tones:] @ solution[tones:]
+    transient = float(np.max(np.abs(modal))) if modal.size else 0.0
     return Fit(amplitudes, transient, float(np.sqrt(np.mean(left ** 2))))
 
 
@@ -170,17 +193,23 @@ def db(value):
     return 20 * math.log10(value)
 
 
-def fit_frequencies(window):
+def fit_frequencies(window, fclk):
+    """Frequencies of the fit, with every harmonic below half the clock, and whether half the clock is one."""
     frequencies = [frequency for frequency, *_ in window.tones]
+    nyquist = False
     if window.harmonic_of:
-        frequencies += [k * window.harmonic_of for k in KEPT_HARMONICS]
-    return frequencies
+        highest = 0.5 * fclk / window.harmonic_of
+        last = math.ceil(highest - 1e-9) - 1
+        frequencies += [k * window.harmonic_of for k in range(2, last + 1)]
+        nyquist = abs(highest - round(highest)) < 1e-9
+    return frequencies, nyquist
 
 
 def tone_figures(result, window):
     figures = {}
     for frequency, name, amplitude, sign in window.tones:
-        figures[name] = sign * db(result.amplitudes[frequency] / amplitude)
+        if not window.printed or name in window.printed:
+            figures[name] = sign * db(result.amplitudes[frequency] / amplitude)
     if window.harmonic_of:
         fundamental = result.amplitudes[window.harmonic_of]
         third = result.amplitudes[3 * window.harmonic_of]
@@ -222,13 +251,14 @@ def measure(bench, folder, fclk, suffix="", edge=0.5, poles=(), window=None):
         raise MeasureError(
             f"not settled: output CM {error * 1e3:.1f} mV from vcm (limit {CM_LIMIT * 1e3:.0f}), "
             f"drift {drift * 1e3:.2f} mV (limit {DRIFT_LIMIT * 1e3:.0f})")
-    result = fit(outp - outn, instants, fit_frequencies(window), poles)
+    frequencies, nyquist = fit_frequencies(window, fclk)
+    result = fit(outp - outn, instants, frequencies, poles, nyquist)
     if result.transient_v > window.transient_limit:
-        raise MeasureError(f"not settled: natural modes {result.transient_v * 1e3:.2f} mV at the "
-                           f"window's start (limit {window.transient_limit * 1e3:.0f})")
-    if result.residual_v > RESIDUAL_LIMIT:
-        raise MeasureError(f"not settled: differential residual {result.residual_v * 1e6:.1f} uV rms "
-                           f"(limit {RESIDUAL_LIMIT * 1e6:.0f})")
+        raise MeasureError(f"not settled: natural modes {result.transient_v * 1e3:.2f} mV at their peak "
+                           f"in the window (limit {window.transient_limit * 1e3:.0f})")
+    if result.residual_v > window.residual_limit:
+        raise MeasureError(f"not settled: differential residual {result.residual_v * 1e6:.2f} uV rms "
+                           f"(limit {window.residual_limit * 1e6:.1f})")
     figures = tone_figures(result, window)
     figures["cm_error_mv"] = error * 1e3
     figures["cm_drift_mv"] = drift * 1e3
@@ -237,15 +267,15 @@ def measure(bench, folder, fclk, suffix="", edge=0.5, poles=(), window=None):
     return figures
 
 
-def bench_figures(bench, folder, fclk, poles=()):
+def bench_figures(bench, folder, fclk, poles=(), window=None):
     """The figures of a bench's waveforms, V2's apart for hd3."""
-    figures = measure(bench, folder, fclk, poles=poles)
+    figures = measure(bench, folder, fclk, poles=poles, window=window)
 
     # V2 is held through p2, so it is taken before the rising edge. It is
     # measured apart, and its failure is reported without losing V3's figures.
     if bench == "hd3":
         try:
-            second = measure(bench, folder, fclk, suffix="_v2", edge=1.0, poles=poles)
+            second = measure(bench, folder, fclk, suffix="_v2", edge=1.0, poles=poles, window=window)
             figures["hd3_v2_dbc"] = second["hd3_dbc"]
             figures["v2_measured"] = 1
         except MeasureError as error:

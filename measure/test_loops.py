@@ -2,6 +2,7 @@
 # test_loops.py  loop gain and phase margin against known loops
 # ==============================================================================
 import math
+import re
 import shutil
 import subprocess
 
@@ -253,6 +254,16 @@ def test_failed_simulation_is_caught(text, code):
 def test_clean_log_passes():
     loops.check_log("Warning: redefinition of .subckt tgate, ignored\nNo. of Data Rows : 241\n", 0, "case")
 
+
+@pytest.mark.parametrize("line", [
+    "Warning : IC on non-existent node - xota.gpp, ignored",
+    "Note: Starting transient op started",
+])
+def test_dropped_hold_or_transient_operating_point_fails_the_clocked_run(line):
+    with pytest.raises(loops.SimulationError):
+        loops.check_start(f"Circuit: x\n{line}\nDone\n", "integ3_clocked")
+    loops.check_start("Circuit: x\nDone\n", "integ3_clocked")
+
 # ------------------------------------------------------------------------------
 # Integrator text
 # ------------------------------------------------------------------------------
@@ -317,3 +328,65 @@ def test_cmfb_reference_reaches_the_deck_as_vbcm():
         integrator = loops.build_integrator(name, top, models)
         line = next(text for text in loops.dut_lines(integrator, False) if " cmfb_sc" in text)
         assert line.split()[7] == "vbcm", line
+
+
+# ------------------------------------------------------------------------------
+# Clocked deck
+# ------------------------------------------------------------------------------
+
+
+def schematic_bench(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((loops.CIRCUITS / f"{cell}.spice").read_text()
+                               for cell in ("bias", "ota_fc", "ota_ab")))
+    top = loops.read_subckt(loops.TOP, "morel_ladder")
+    models = loops.subckt_names(loops.CAPACITORS) + loops.subckt_names(loops.CAPACITOR_LOADS)
+    integrators = {name: loops.build_integrator(name, top, models) for name in loops.INTEGRATORS}
+    params, stimulus = loops.read_stimulus()
+    return loops.Bench(tmp_path / "header.spice", netlist, tmp_path, 640e3, top, integrators, models,
+                       params, stimulus)
+
+
+def ic_levels(deck):
+    levels = {}
+    for line in deck.splitlines():
+        if line.startswith(".ic "):
+            levels.update(re.findall(r"v\((\S+?)\)=(\{[^}]*\}|\S+)", line))
+    return levels
+
+
+@pytest.mark.parametrize("name", loops.INTEGRATORS)
+def test_clocked_deck_starts_from_the_running_state(tmp_path, name):
+    bench = schematic_bench(tmp_path)
+    dut = bench.integrators[name]
+    deck, nets, names = loops.clocked_deck(bench, dut)
+    lines = deck.splitlines()
+    assert "vsupply vdd 0 {vdd}" in lines and ".option noopiter" in lines
+    assert not any(" uic" in line for line in lines)
+
+    levels = ic_levels(deck)
+    outputs = [dut.nets[port] for port in dut.outputs]
+    for net in (*dut.inputs, *outputs):
+        assert levels.pop(net) == "{vdd / 2}", net
+    assert levels.pop(dut.control) == "{cmc_start}"
+    for net in loops.CLOCK_NETS:
+        assert levels.pop(net) == ("{vdd}" if net in loops.clock_high("p2") else "0"), net
+    reads = {"cmc_start": "vbcm"}
+    if name == "integ3":
+        # class-AB gates at their replicas, ADC capacitors at vref
+        for gate, replica in (("gpp", "rp"), ("gpn", "rp"), ("gnp", "rn"), ("gnn", "rn")):
+            assert levels.pop(f"xota.{gate}") == f"{{{replica}_start}}"
+            reads[f"{replica}_start"] = f"xota.{replica}"
+        assert levels.pop("xadc.adcp") == levels.pop("xadc.adcn") == "{vdd / 2}"
+    assert not levels
+
+    # each held level is read from a first operating point before the clocked run
+    first, reset, run = lines.index("tran 1n 1n"), lines.index("reset"), lines.index(
+        next(line for line in lines if line.startswith("tran 2n")))
+    assert first < reset < run
+    for param, net in reads.items():
+        assert f"let {param}_read = v({net})[0]" in lines[first:reset]
+        assert f"alterparam {param} = $&{param}_read" in lines[first:reset]
+        assert any(line.startswith(f".param {param} = ") for line in lines)
+    assert float(lines[run].split()[2]) == pytest.approx(loops.SETTLE_PERIODS / 640e3 + 20e-9)
+    assert len(names) == 2 * len(nets)

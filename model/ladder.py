@@ -329,6 +329,19 @@ class Ladder:
                     samples.append(state[out])
         return np.array(samples)
 
+    def ring_down(self, start, band, periods=1000):
+        """Periods until the output, from states `start` at zero input, stays within `band`."""
+        output = self.run(np.zeros((periods, 2)), start=start)
+        if abs(output[-1]) > band:
+            raise ModelError(f"the output has not rung down within {periods} periods")
+        outside = np.flatnonzero(np.abs(output) > band)
+        return 0 if outside.size == 0 else int(outside[-1]) + 1
+
+    def clipped_ring_down(self, limit, band, periods=1000):
+        """The longest ring-down from any state that integrators clipped at +-limit can hold."""
+        corners = np.array(np.meshgrid(*[(-limit, limit)] * self.size)).reshape(self.size, -1).T
+        return max(self.ring_down(corner, band, periods) for corner in corners)
+
     def _half_step(self, phase, equations, old, u_old, u_new, e1, e3, slewing, tolerance):
         # Equations built with e1 = 0 split the summing-node terms out: the
         # vn columns carry each node's capacitance, so the OTA error enters

@@ -141,6 +141,32 @@ def test_poles_of_the_designed_ladder_are_its_response():
     assert np.angle(pair) * FCLK / (2 * np.pi) == pytest.approx(17.26e3, rel=0.02)
 
 
+def test_ring_down_of_the_single_pole():
+    # a pole of 0.5 halves the output each period: 1 V is within 1 mV after 10 periods
+    integrators = single_pole(ci=1e-12, cd=1e-12)
+    model = ladder.Ladder(integrators, ladder.ideal_otas(integrators, FCLK))
+    assert model.poles() == pytest.approx([0.5])
+    assert model.ring_down([1.0], 1e-3) == 10
+    assert model.ring_down([-1.0], 1e-3) == 10
+    assert model.ring_down([4.0], 1e-3) == 12
+
+
+def test_clipped_ring_down_of_the_designed_ladder():
+    # the limit of the overload row: 91 periods from rail-to-rail states at 3.6 V
+    integrators = designed()
+    model = ladder.Ladder(integrators, ladder.ideal_otas(integrators, FCLK))
+    assert model.clipped_ring_down(3.6, 1e-3) == 91
+    assert model.clipped_ring_down(3.0, 1e-3) == 90
+    assert model.clipped_ring_down(3.6, 1e-3) > model.ring_down([3.6, 3.6, 3.6], 1e-3)
+
+
+def test_ring_down_that_never_ends_fails():
+    integrators = designed()
+    model = ladder.Ladder(integrators, ladder.ideal_otas(integrators, FCLK))
+    with pytest.raises(ModelError, match="not rung down"):
+        model.ring_down([1.0, 1.0, 1.0], 1e-3, periods=20)
+
+
 def test_straight_otas_make_no_third_harmonic():
     integrators = designed()
     model = ladder.Ladder(integrators, otas(integrators, gain_db=70, crossover=3e6, slew=1e12))

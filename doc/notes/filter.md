@@ -61,3 +61,43 @@ The first clean-clone CI run of the running-state benches (commit e9adb47, 01:35
 ## 12 What the short windows do not see
 
 The 48-sample tones window holds three eighths of a period of 5 kHz, so a slow differential tail that is not one of the ladder's modes is taken partly into the DC and 5 kHz columns of the fit instead of the residual. With the old limit of 200 uV rms, a 20 mV tail with a 60 us time constant, which the old 128-sample window refused with 430 uV, passed with 77 uV and moved the 20 kHz gain by 0.11 dB. The fit leaves under 1 uV rms in every window of the CI run of 47b073c (0.003 to 0.96 uV), so the residual limit is now 20 uV, which refuses that tail and every such tail above about 10 mV. A 5 mV tail passes with 19 uV and moves the 20 kHz gain by 0.006 dB.
+
+## 13 Tails that the short windows let through
+
+With the ladder's modes in the fit, as the sign-off fits, the 48-sample tones window passed a 7 mV differential ramp over 75 us with 0.6 uV of residual and read gain_5k 0.152 dB low, and passed the 20 mV tail of 60 us of section 12 with 0.7 uV and read it 0.028 dB high. The figures of section 12 were made without the modes. Three eighths of a 5 kHz period look like DC, a slope and a curvature, which the mode columns and the tone share between them. The check on what was left of the start read the modal sum at the window's first sample only, where the sine half of the complex mode is zero, so it saw none of that half.
+
+The tones window at a corner now holds 128 samples, a whole period of 5 kHz, and the transient figure is the peak of the fitted modal part over the window. The ramp is refused with 16.4 mV in the modes and the tail with 10.9 mV (limit 5 mV), and both leave over 100 uV of residual. The tones run at tt (07:34 to 07:46 UTC on 2026-12-25, `signoff sim signoff/morel_ladder.toml tones --corner tt --samples 0`) read 0.0029, -3.0112 and 18.054 dB, the same as the 48-sample window of the CI run of 47b073c, with 0.016 uV of residual and 0.035 mV in the modes at their peak. A mismatch sample needs only the 20 kHz gain, so its run stops after 52 periods with a 32-sample window, one period of 20 kHz. The eight samples at tt (07:15 to 07:33 UTC) read -3.0164 to -3.0058 dB, against -3.0165 to -3.0060 dB from the 48-sample window of that CI run.
+
+## 14 Harmonics that leaked into HD3
+
+Over one 10 kHz period the harmonics are orthogonal to one another, but not to the mode columns, and the fit held only the second and third harmonics. Per volt of an unfitted harmonic, 1.97 of HD4 and 0.72 of HD5 reached the HD3 column at the worst window start, which is the pattern of section 9 that repeated every 32 to 64 periods. HD3 of -70 dBc beside HD5 of -88 dBc left 25 uV of residual and no figure, although it meets the -66 dBc row.
+
+The hd3 window now holds two periods (128 samples), and the fit holds every harmonic up to half the clock beside DC and the modes. Nothing periodic is left out of the fit, and the two periods keep the modes apart from the harmonics. What a slow tail leaves in the residual reaches HD3 at about a quarter of its size, so the residual limit of the hd3 window is 2.5 uV. A 0.1 mV tail of 60 us at the window's start leaves 12.3 uV and is refused. A 0.02 mV tail passes with 2.47 uV and moves HD3 of -110 dBc by 1.8 dB, which is the largest error that the window lets through at the aim of the HD3 work. The hd3 run at tt (07:34 to 07:47 UTC on 2026-12-25) read -105.01 dBc at the output and -100.89 dBc at V2 with 0.35 uV of residual, against -104.67 and -99.90 dBc from the one-period window of the CI run of 47b073c.
+
+The window-start scan of section 9 was repeated at ss_cold on one hd3 run of 224 periods (`signoff sim signoff/morel_ladder.toml hd3 --corner ss_cold --samples 0` in a copy whose deck stopped at 350 us, 07:31 to 07:51 UTC on 2026-12-25). Its waveform was read with windows opening every 4 periods from period 20 to 96, by the fit of cc9f700 (64 samples, the second and third harmonics) and by the present one. The table gives the range of each figure over the 20 windows.
+
+| Figure | Fit of cc9f700 | Present fit | Unit |
+|---|---|---|---|
+| hd3_dbc, output | -103.12 to -100.54 (2.58) | -101.97 to -101.79 (0.18) | dBc |
+| hd3_v2_dbc, V2 | -119.17 to -104.70 (14.47) | -110.51 to -110.26 (0.26) | dBc |
+| residual, output and V2 | up to 0.96 | 0.13 to 0.27 | uV rms |
+
+For the window from period 48 the old fit gave no V2 figure, because its 64 samples read a common-mode drift of 1.04 mV (limit 1 mV). The spread of the present fit is within the 1 dB of the convergence run of DR9, so the pattern of section 9 was the leak of HD4 and HD5 and not the circuit. The window from period 20, which the bench reads, gives -101.79 dBc at the output and -110.45 dBc at V2.
+
+## 15 Overload recovery and the start-up range
+
+The overload row read the 20 kHz gain 32 periods after the overload and allowed 0.5 V in the fitted modes, so it could not tell a clean recovery from a slow one. A 10 mV differential tail of 200 us from the overload's end moved the gain by 0.044 dB against a limit of 0.05 dB and passed. The start-up figure was read from the 48 samples before the overload at 75 us and needed 8 settled samples, so a filter that settled between 64 and 200 us, which the specification allows, gave no figure.
+
+The startup bench now prints recovery_periods, the periods from the overload's end until the differential output stays within 1 mV of the ideal ladder's steady response to the 20 kHz tone after it. The ideal ladder of the netlist rings down from rail-to-rail states at 3.6 V in 91 periods (model/ladder.py, clipped_ring_down), and the project row overload_recovery_time allows 16 more, 107 periods. The run lasts 115 periods after the overload, and the gain row reads its last 32 periods with the normal 5 mV limit on the modes. The 10 mV tail reads 108 periods and fails the row (measure/test_startup.py). A filter that has not settled by 75 us is run again with the overload at 225 us, so settle_us is read up to 212 us, and a synthetic start-up that settles at 150 us reads 150 us. A filter that settles as this one does runs once.
+
+The table gives the startup runs at tt (07:15 to 07:41 UTC on 2026-12-25) and ss_cold (07:49 to 08:05 UTC), each one `signoff sim signoff/morel_ladder.toml startup --corner C --samples 0` on a machine that other runs shared.
+
+| Figure | tt | ss_cold | Unit |
+|---|---|---|---|
+| settle_us | 41.401 | 47.651 | us |
+| recovery_periods | 84 | 83 | periods |
+| recovery_ideal_periods, the ideal ladder from the same stimulus | 84 | 83 | periods |
+| gain_20k_delta_db, last 32 periods | 0.0026 | 0.0025 | dB |
+| vcm_step_mv, vbcm_step_mv, vbn_step_mv | 5.70, 3.06, 0.19 | 10.97, 2.79, 0.25 | mV |
+
+The transistors recover in the same period as the ideal ladder, so what is left after the ring-down of the ladder's own modes lies within the 1 mV band.

@@ -29,7 +29,37 @@ The summing nodes and the CMFB control node see only capacitors and open switche
 
 The pin of the sense capacitors acts on the output common mode alone. Two pins, one on each sense capacitor, also fix the differential output at DC, while the pins across the integrating capacitors hold the OTA inputs equal, so the OTA offset has nowhere to go, and the ota_ab would drive its first stage to a rail. The pin follows vcm - vbcm through controlled sources during the iterations, because a fixed voltage lets cmc wander from vbn while the bias generator converges, and the ota_ab operating point then fails at ss_cold.
 
-A clocked run of the same integrator copy, without the probes and pins, gives the settled state. Its clock generator is driven as in the whole-filter stimulus, and its inputs rest at vcm. The run powers up from zero with the supply ramped over 5 us, because an operating point held by initial conditions did not converge for the ota_ab at ss_cold and ff_cold. It lasts 48 periods, and the OTA outputs are sampled 5 ns before the falling edge of each phase in the last period. The state of the OTA, the bias generator and the floating nodes at that instant is the starting guess of each loop case, which otherwise fell into the zero-current state of the bias generator.
+A clocked run of the same integrator copy, without the probes and pins, gives the settled state. Its clock generator is driven as in the whole-filter stimulus, and its inputs rest at vcm. It lasts 16 periods, and the OTA outputs are sampled 5 ns before the falling edge of each phase in the last period. The state of the OTA, the bias generator and the floating nodes at that instant is the starting guess of each loop case, which otherwise fell into the zero-current state of the bias generator.
+
+The run starts from the running state, as the whole-filter benches do (doc/notes/filter.md sections 6 to 8). The supply is up at t = 0, and the operating point holds the summing nodes and the outputs at vdd/2, cmc at vbcm, the class-AB output gates at the levels of their replicas (xota.rp for xota.gpp and xota.gpn, xota.rn for xota.gnp and xota.gnn), the clock phases at their p2 levels and, for integ3, the ADC capacitors at vref. vbcm and the replica levels are read from a first operating point of the same deck (tran 1n 1n), and the deck is then reset with them (alterparam), so nothing is taken from another run. `.option noopiter` goes straight to gmin stepping, which the whole filter needs at ss_cold. The holds are released at t = 0, the end of a p2, when the refresh capacitors hang between held nodes. The run fails on ngspice's note of a transient operating point and on a hold of a node that does not exist, which ngspice reports only as a warning.
+
+Until then the run powered up from zero with the supply ramped over 5 us and lasted 48 periods, because an operating point held by initial conditions had not converged for the ota_ab at ss_cold and ff_cold. With the holds and the option of the whole filter it converges at the four corners and in the mismatch samples at ss_cold, and no run fell back to a transient operating point.
+
+The held state lies within a few millivolts of the settled one. vcm is vdd/2, and the sense capacitors start at vdd/2 - vbcm, which differs from their settled voltage by the charge injection of the switches alone (the sense figures of section 4). The output common mode starts 0.1 to 6.2 mV from its value at the end of the run and loses about a quarter of the difference each period. integ2 starts furthest from its end value and settles slowest, most so at ss_cold. The table gives the largest change over the last 5 periods, the check of the table below, of the ss_cold run of 48 periods from the running state (loops bench, 07:14 to 07:18 UTC on 2026-12-25), had it stopped after N periods.
+
+| Periods N | 10 | 12 | 14 | 16 | 20 |
+|---|---|---|---|---|---|
+| integ1 | 0.15 mV | 0.12 mV | 0.08 mV | 0.05 mV | 0.02 mV |
+| integ2 | 1.15 mV | 0.70 mV | 0.42 mV | 0.26 mV | 0.09 mV |
+| integ3 | 0.08 mV | 0.08 mV | 0.08 mV | 0.05 mV | 0.01 mV |
+
+16 periods keep the change within 0.31 mV, under a third of the 1 mV limit, at every corner and in the mismatch samples below, where 12 and 14 periods would leave integ2 at ss_cold at 0.70 and 0.42 mV. After 48 periods, the state that this run sampled agreed with that of the 48-period ramp run at the same corner (pristine copy of cc9f700, 07:21 to 07:26 UTC) within 0.02 mV on every net, the summing nodes included, so both runs settle to the same state.
+
+The runs below, each one `signoff sim signoff/morel_ladder.toml BENCH --corner C` with SETTLE_PERIODS = 16 on 2026-12-25, with `--samples 0` but for the last, which ran `--samples 8`, gave the largest change over the last 5 periods of any integrator in either phase, and the largest start of the common mode from its end value. Each passed every check of the table below.
+
+| Bench | Corner | UTC | Largest change over the last 5 periods | Largest start from the end value |
+|---|---|---|---|---|
+| loops | tt | 07:26 to 07:29 | 0.16 mV, integ2 in p2 | 4.8 mV, integ2 in p2 |
+| loops | ss_cold | 07:29 to 07:31 | 0.26 mV, integ2 in p2 | 4.4 mV, integ2 in p2 |
+| loops | ff_cold | 07:31 to 07:33 | 0.13 mV, integ2 in p2 | 6.2 mV, integ2 in p2 |
+| loops | ss_hot | 07:31 to 07:33 | 0.11 mV, integ2 in p2 | 3.4 mV, integ2 in p2 |
+| model | tt at 125 C | 07:26 to 07:29 | 0.10 mV, integ2 in p2 | 4.3 mV, integ2 in p2 |
+| model | ss_cold at 125 C | 07:29 to 07:31 | 0.11 mV, integ2 in p2 | 3.4 mV, integ2 in p2 |
+| loops, 8 mismatch samples, integ3 alone | ss_cold | 07:38 to 07:46 | 0.31 mV, sample 6 in p1 | 12.3 mV, sample 4 in p1 |
+
+The mismatch samples start further from their end value, as each sample's offsets move the settled state away from the held one, but integ3 settles faster than integ2. They read pm_int3_dm_deg from 78.41 to 79.29 deg and iq_int3_ua from 52.98 to 57.29 uA. They were not run with the ramp for comparison, and no mismatch samples were run at ff_cold.
+
+The figures did not move. Against the 48-period ramp runs of a pristine copy of cc9f700 at the same corner (loops and model at tt from 07:07 UTC, at ss_cold from 07:21 UTC, loops at ff_cold and ss_hot from 07:33 UTC), every phase margin agreed within 0.0002 deg, every crossover within 0.0002 MHz and iq_int3_ua within 0.0001 uA. ocm moved by at most 0.04 mV and sense by at most 0.09 mV, both at integ2. The model bench's figures, noise_uvrms and the gains among them, agreed to the last printed digit but for 0.0001 in noise_int1_uvrms and fc_int1_p1_mhz at ss_cold. The loops bench took 110 s at tt and 107 s at ss_cold against 214 s and 283 s, and the model bench 124 s and 114 s against 204 s and 276 s, on a machine shared with other work.
 
 The checks below make a case fail, with no figure printed.
 
@@ -38,6 +68,7 @@ The checks below make a case fail, with no figure printed.
 | Clocked common mode, change over the last 5 periods | 1 mV |
 | Operating-point output common mode against the clocked sample of the same phase | 10 mV |
 | Operating point found only by a transient run | none allowed |
+| Hold of a node that does not exist, or a transient operating point, in the clocked run | none allowed |
 | Unity-gain crossing in the sweep | at least one |
 | ngspice error, abort, missing or garbled output | none allowed |
 
@@ -56,7 +87,7 @@ The bench prints the figures in the table below. INT is int1, int2 or int3, LOOP
 
 ## 5 Results
 
-The figures below were printed by `signoff sim` runs of the loops bench on the schematic, without mismatch. A run writes build/signoff/loops.sim.loops/spec/loops/CORNER, which the next run empties, so the three runs are kept in build/scratch/loops_run_CORNER. A run takes about 4 minutes. The first table gives the figures that the locked rows judge, each the worse of the two phases, against a limit of 55 deg.
+The figures below were printed by `signoff sim` runs of the loops bench on the schematic, without mismatch. A run writes build/signoff/loops.sim.loops/spec/loops/CORNER, which the next run empties, so the three runs are kept in build/scratch/loops_run_CORNER. A run took about 4 minutes then, and takes about 2 minutes since its clocked runs start from the running state (section 3). The first table gives the figures that the locked rows judge, each the worse of the two phases, against a limit of 55 deg.
 
 | Figure | tt | ss_cold | ff_cold | Unit |
 |---|---|---|---|---|
@@ -110,7 +141,7 @@ Each integrator is measured alone, with the other integrators' outputs and summi
 
 The inputs rest at vcm. At ss_cold and ss_hot, the filter's input common mode vcm_in is 150 mV above vcm, which by charge balance shifts the summing nodes of integ1 by about 60 mV in the filter. The bench leaves this out, so that the pinned and clocked states agree.
 
-Mismatch draws follow the order of the devices in a deck. The loop and clocked decks of one integrator list the same devices in the same order, with the clock generator last, so that they share the draws of a sample. The expanded decks of integ3 at ss_cold with seed 3 showed equal draws for every device compared, in the bias generator, the OTA and the switches.
+Mismatch draws follow the order of the devices in a deck. The loop and clocked decks of one integrator list the same devices in the same order, with the clock generator last, so that they share the draws of a sample. The expanded decks of integ3 at ss_cold with seed 3 showed equal draws for every device compared, in the bias generator, the OTA and the switches. The clocked deck is parsed twice, since it is reset after its first operating point (section 3). A deck of two equal sg13_hv_nmos with the kit's mismatch library and seed 3 read the same drain currents, each different from the other, before and after alterparam and reset (07:09 UTC on 2026-12-25), so the reset draws again what the first parse drew.
 
 ## 8 Mismatch samples
 

@@ -55,7 +55,7 @@ The figures below were printed by `signoff sim` runs of the three benches on the
 | iq_ab_ua, both output stages | 57.3 | 55.3 | 58.6 | 56.8 | uA |
 | idd_ab_ua | 116.0 | 113.4 | 117.1 | 116.1 | uA |
 | cmc_offset_mv, cmc - vbn | -1.7 | -2.0 | -2.0 | -1.7 | mV |
-| cmc_slope_ab | -33 | -30 | -36 | -30 | V/V |
+| cmc_slope_ab, at 1 kHz | -2353 | -2509 | -3182 | -1663 | V/V |
 | ota_ab_gain_min_db, +-1.2 V differential | 127.2 | 131.3 | 130.9 | 104.0 | dB |
 | ota_ab_ugf_mhz, differential crossover | 2.91 | 2.89 | 3.69 | 2.16 | MHz |
 | ota_ab_pm_deg | 75.9 | 78.6 | 76.7 | 75.0 | deg |
@@ -80,7 +80,7 @@ At ss_cold the bias generator was replaced by ideal units, because one sample st
 
 The gain of ota_ab_dc is the AC response at 10 mHz at 25 output levels from -1.2 V to 1.2 V differential. The differential servo that sets each level acts through 1 TH and 1 F, so it is open at that frequency. A DC sweep was tried first and could not resolve the input steps, which are nanovolts at this gain.
 
-The cmc slope is the change of the open-loop output common mode over 100 mV of cmc, centred where it crosses vcm. A reversed OTA latches when the loop is closed, so the window is found by a wide sweep first. The planted fault that swaps the drains of the control pair reads +33 V/V on this bench at tt, with its closed-loop output common mode at 0 V.
+The cmc slope is the response of the output common mode to cmc at 1 kHz, read at the balance point that the common-mode servo of the bench sets. At that frequency the common-mode path integrates onto the Miller capacitors and the response is imaginary. The figure is its imaginary part with the sign reversed, so it is negative for an inverting path. A reversed OTA latches the servo's loop at a rail, where it has no gain. When the output common mode is more than 100 mV from vcm, the bench therefore inverts its servo and reads the slope at the new balance point. The planted fault that swaps the drains of the control pair reads +2407 V/V at tt and +3267 V/V at ff_cold, with its closed-loop output common mode at 0 V before the servo is inverted.
 
 The loop gain of ota_ab_ac is measured by voltage and current injection at both outputs (Middlebrook), differentially and in common mode. A 1 MH inductor across each CI and another in series with the cmc servo define the DC state and are open at crossover.
 
@@ -111,3 +111,20 @@ Noise, slew rate and distortion of ota_ab were not simulated. Phase margin under
 ## 8 Benches that failed in the first sign-off run
 
 In the first whole sign-off run, ota_ab_settle found no operating point at ss_cold, because its ideal reference current drove a node that held only drain capacitance. The bench now gives the reference 2 pF of pin capacitance, and `signoff sim` then read 0.5 uV at ss_cold. In the same run the planted polarity fault made ota_ab_dc stop at ss_hot instead of failing its row, because the cmc sweep ended one point short and the slope read index 20 of a 20-point vector. The slope is now taken from the last point of the sweep, and the patched copy read a positive slope at all four corners.
+
+## 9 cmc slope across the rails
+
+Up to cc9f700, ota_ab_dc read the slope from a DC sweep of cmc over 100 mV about the point where the open-loop output common mode crossed vcm. The output common mode went from one rail to the other inside that window, so the figure was vdd over the window and not a slope. The first point of each sweep also sat at a rail, and at ss_cold ngspice found it only through its transient operating point, after gmin and source stepping had failed and rref had passed its vmax.
+
+The open-loop common-mode gain about the balance point was read with ngspice on copies of the bench's run decks, as the AC response at 10 mHz with the loop closed at DC. It is -1.59e6 V/V at tt, -2.71e6 at ss_cold and -1.07e5 at ss_hot, so the linear range is a few microvolts of cmc. At ff_cold it reads +2.30e6 V/V with a right-half-plane pole near 1.4 Hz. Open-loop DC sweeps there, in steps of 1 uV, stay high up to about 1.846 mV of cmc when rising and stay low down to about 1.838 mV when falling, with the same result at reltol 1e-7. The class-AB stage is therefore bistable over about 9 uV of cmc at ff_cold, and the balance point lies on the unstable branch between the two. The closed loop is stable there (ota_ab_ac reads 68.3 degrees of common-mode margin at ff_cold), and above about 10 Hz the response is that of an inverting integrator at every corner. No DC window gives the sign of the loop at ff_cold, so the slope is now read at 1 kHz. The bench solves only operating points of the closed loop, at its balance point. A nodeset on iref and vbn keeps rref within its vmax at the cold corners.
+
+The table gives the figure of the bench before and after the change. Each run was one `signoff sim signoff/morel_ladder.toml ota_ab_dc` at the corner, on 2026-12-25.
+
+| Corner | Before | Run (UTC) | After | Run (UTC) | Unit |
+|---|---|---|---|---|---|
+| tt | -33 | 07:07:51 | -2353 | 07:15:00 | V/V |
+| ss_cold | -30 | 07:08:10 | -2509 | 07:15:00 | V/V |
+| ss_hot | -30 | 07:08:10 | -1663 | 07:15:09 | V/V |
+| ff_cold | -36 | 07:08:26 | -3182 | 07:15:09 | V/V |
+
+After the change no log of the four runs holds a transient operating point, a failed stepping or a vmax warning, and every operating point converges by dynamic gmin stepping. The currents, offsets and gains are unchanged to the printed digit. cmc_balance is now the balance of the closed loop (1.73 mV at tt) and no longer a crossing interpolated on a 2 mV grid (1.0 mV). With tests/faults/ota3_cm_polarity.patch applied to a copy, the bench read +2407 V/V at tt and +3267 V/V at ff_cold (07:15:25 UTC), and the row ota3_cmc_slope was missed at both.
