@@ -226,9 +226,9 @@ The running-state benches, their least-squares windows and the overload in the s
      - The CI log held no line of signoff/pending.
      - minor
      - `make signoff`, which `make test` and so .ci/run call, prints the list after both verdicts, whatever they are, and fails when the file is missing.
-     - The clean-clone CI run recorded in doc/simulation_time.rst.
+     - The clean-clone CI run of 5e6f645 (08:14 to 09:01 UTC on 2026-12-25), whose log holds the list after both verdicts.
    * - N8
      - In a fresh clone, `make sim` stopped at once because it built nothing that it simulated, and the Python packages came only from .ci/run.
      - moderate
      - make builds the venv in build/venv from requirements.txt, the capacitor arrays, the layout of integ3 and its extraction before it simulates, and runs every recipe with the venv first on PATH. .ci/run calls `make test`.
-     - In a copy of the tree without build/ and with an empty HOME, `make sim` built everything and printed the tt gains (07:17 to 07:39 UTC on 2026-12-25, with mismatch samples then), and `make build unit` passed. The clean-clone CI run recorded in doc/simulation_time.rst.
+     - In a copy of the tree without build/ and with an empty HOME, `make sim` built everything and printed the tt gains (07:17 to 07:39 UTC on 2026-12-25, with mismatch samples then), and `make build unit` passed. In the clean-clone CI run of 5e6f645, .ci/run set everything up through `make test`.

@@ -7,7 +7,7 @@ morel-ladder simulation time
 
 The whole filter holds about 300 sg13_hv transistors in the schematic and 332 cap_cmim units in the integrator arrays, and every whole-filter bench simulates the extraction of integ3 with its parallel fingers merged (layout/merge_fingers.py). Each run is one ngspice process on one thread. The agreement bench runs the model's block decks beside its transient, two at a time.
 
-Every bench but startup starts from the filter's running state (doc/notes/filter.md section 6): the supply is up at t = 0, the floating nodes are held in the operating point, and the integrator outputs sit at the steady state of the stimulus in the ideal ladder of the netlist's capacitors. A window opens 20 periods later, once the output common mode has settled, and a least-squares fit of DC, the tones and the ladder's natural modes reads it (measure/spectrum.py). The startup bench keeps its 10 us supply ramp, measures the start-up over 75 us, 1.6 times the slowest settling of 47.7 us (ss_cold), and then overloads the running filter and measures its recovery in the same run. The table gives each bench's run.
+Every bench but startup starts from the filter's running state (doc/notes/filter.md section 6): the supply is up at t = 0, the floating nodes are held in the operating point, and the integrator outputs sit at the steady state of the stimulus in the ideal ladder of the netlist's capacitors. A window opens 20 periods later, once the output common mode has settled, and a least-squares fit of DC, the tones (for hd3, every harmonic up to half the clock) and the ladder's natural modes reads it (measure/spectrum.py). The startup bench keeps its 10 us supply ramp, measures the start-up over 75 us, 1.6 times the slowest settling of 47.7 us (ss_cold), and then overloads the running filter and measures its recovery in the same run. A filter that has not settled by 75 us is run again with the overload at 225 us. The table gives each bench's run since the measurement windows of section 7.
 
 .. list-table::
    :header-rows: 1
@@ -16,14 +16,18 @@ Every bench but startup starts from the filter's running state (doc/notes/filter
      - Stimulus
      - Window
      - Simulated
-   * - tones
+   * - tones, at a corner
      - 5, 20 and 40 kHz, 0.1 V peak differential each
-     - periods 20 to 67
-     - 106.25 us
+     - periods 20 to 147
+     - 231.25 us
+   * - tones, in a mismatch sample
+     - the same
+     - periods 20 to 51, 20 kHz gain only
+     - 81.25 us
    * - hd3
      - 10 kHz, 1 V peak differential
-     - periods 20 to 83
-     - 131.25 us
+     - periods 20 to 147
+     - 231.25 us
    * - agreement
      - 20 kHz, 0.1 V peak differential
      - periods 20 to 51
@@ -34,8 +38,8 @@ Every bench but startup starts from the filter's running state (doc/notes/filter
      - 87.5 us
    * - startup
      - supply ramp, idle to 75 us, one 20 kHz cycle from 50 mV to vdd - 50 mV a side, then 20 kHz at 0.1 V
-     - start-up to 75 us, recovery periods 112 to 143
-     - 225 us
+     - start-up to 75 us, recovery from period 80, gain over periods 163 to 194
+     - 304.69 us
 
 The clock has 2 ns edges, and the ADC's track pulses start 15 ns after the rising edge. The ADC's reset now rises as the clock falls and falls as it rises, where it rose 15 ns after the falling edge before, so its four edges in each period fall on breakpoints that the clock sets anyway.
 
@@ -397,6 +401,10 @@ The table lists the whole sign-off runs made so far, each on this machine's eigh
      - 46.9 min (2816 s)
      - alone on the machine, residual limit of the fit 20 uV; the same table as 47b073c; verdict SIGNOFF PASS on both configurations
 
+   * - `bash .ci/run` in a clean clone of 5e6f645 with an empty HOME, 08:14 to 09:01 UTC on 2026-12-25
+     - 46.5 min (2792 s)
+     - alone on the machine, with the measurement windows of section 7 and the loops bench's clocked decks from the running state; verdict SIGNOFF PASS on both configurations
+
 6 Model and loops benches
 =========================
 
@@ -435,3 +443,169 @@ The model bench simulates five small decks (each OTA's static sweep with its .no
      - 102 s, 120 s (07:31 to 07:33 UTC)
 
 The clocked deck of integ3 at tt, run alone with ngspice, took 120 s before and 44 s after (07:38 to 07:41 UTC). Both ran about 2.5 s a period, so the first operating point and the reset cost about 4 s, and the clocked decks now take about a third of their time. The loop cases, 1 to 15 s each, and the model's other decks are unchanged.
+
+7 Measurement windows and their cost
+====================================
+
+The windows were made long enough that no settling error can hide in them (doc/notes/filter.md sections 13 to 15, doc/design_review.rst section 5), and the loops bench's clocked decks were started from the running state to pay for them (section 6). The table gives the periods of each whole-filter run before and after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in the sign-off
+     - Periods before
+     - Periods after
+   * - tones, at a corner
+     - 4
+     - 68
+     - 148, a whole 5 kHz period in the window
+   * - tones, in a mismatch sample
+     - 8
+     - 68
+     - 52, the 20 kHz gain alone
+   * - hd3
+     - 4
+     - 84
+     - 148, two 10 kHz periods in the window
+   * - startup
+     - 4
+     - 144
+     - 195, the recovery of 107 periods and a hold of 8
+   * - agreement and supply
+     - 4 and 1
+     - 52 and 56
+     - unchanged
+   * - clocked decks of loops and model, each integrator
+     - 20 loops runs and 4 model runs
+     - 48 after a 5 us ramp
+     - 16 from the running state
+
+The whole-filter runs simulate 2644 periods in all, against 1992 before. The clean-clone CI run of 5e6f645 (08:14 to 09:01 UTC on 2026-12-25, 46.5 minutes, SIGNOFF PASS on both configurations) took these run-minutes, each the wall time of a run's command from the files of build/signoff/morel_ladder/spec, against the CI run of 47b073c (section 3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run-minutes, 47b073c
+     - Run-minutes, 5e6f645
+   * - tones
+     - 63.7
+     - 78.7
+   * - hd3
+     - 43.9
+     - 58.2
+   * - agreement, with its model
+     - 32.4
+     - 21.1
+   * - supply
+     - 6.4
+     - 4.4
+   * - startup
+     - 54.7
+     - 69.4
+   * - model
+     - 16.4
+     - 7.3
+   * - loops
+     - 46.0
+     - 19.2
+   * - all of these
+     - 263.5
+     - 258.3
+
+The block benches added 2.3 run-minutes. The rows took 2344 s, the three planted faults 190 s, and the build, the unit tests and the sign-off of integ3 the remaining 258 s. The startup runs set the tail: they start after the 21 runs of the locked rows before them, the last one at 08:39:32 UTC, and take 16 to 19 minutes each with eight runs on the machine.
+
+The table gives the figures at tt and ss_cold of the CI run of 47b073c and of this one. The tolerances are those of section 3, with 1 degree for phase margins and 1% for noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss_cold before
+     - ss_cold after
+     - Within tolerance
+   * - tones.gain_5k_db
+     - 0.0029
+     - 0.0029
+     - 0.0024
+     - 0.0024
+     - yes
+   * - tones.gain_20k_db
+     - -3.0112
+     - -3.0112
+     - -3.0111
+     - -3.0111
+     - yes
+   * - tones.atten_40k_db
+     - 18.054
+     - 18.054
+     - 18.053
+     - 18.053
+     - yes
+   * - tones.gain_20k_db, 8 mismatch samples at tt
+     - -3.0165 to -3.0060
+     - -3.0164 to -3.0058
+     -
+     -
+     - yes
+   * - hd3.hd3_fund_db
+     - -0.0564
+     - -0.0564
+     - -0.0568
+     - -0.0568
+     - yes
+   * - hd3.hd3_dbc
+     - -104.67
+     - -105.01
+     - -100.83
+     - -101.79
+     - yes, 0.34 and 0.96 dB
+   * - hd3.hd3_v2_dbc
+     - -99.90
+     - -100.89
+     - -107.22
+     - -110.45
+     - no at ss_cold, 3.23 dB
+   * - supply.idd_ua
+     - 256.8
+     - 256.8
+     - not run
+     - not run
+     - yes
+   * - startup.settle_us
+     - 41.401
+     - 41.401
+     - 47.651
+     - 47.651
+     - yes
+   * - startup.gain_20k_delta_db
+     - 0.0027
+     - 0.0026
+     - 0.0024
+     - 0.0025
+     - yes, read 115 periods after the overload in place of 32
+   * - startup.recovery_periods
+     - not read
+     - 84
+     - not read
+     - 83
+     - new figure
+   * - agreement.gain_20k_delta_db
+     - 0.0014
+     - 0.0014
+     - 0.0012
+     - 0.0012
+     - yes
+   * - every phase margin and crossover of loops, iq_int3_ua, model noise and gains
+     -
+     -
+     -
+     -
+     - yes, within 0.0002 deg, 0.0002 MHz, 0.0001 uA and 0.0001 uVrms (doc/notes/loops.md section 3)
+
+HD3 at V2 moved by 3.23 dB at ss_cold because the old window misread it: on one 224-period run at ss_cold, windows of the old fit that opened 20 to 96 periods after t = 0 read V2 from -119.2 to -104.7 dBc, and windows of the present fit from -110.5 to -110.3 dBc (doc/notes/filter.md section 14). The class-AB cmc slope of ota_ab_dc is now read at 1 kHz, so its figure changed meaning and size (-2353 V/V at tt, doc/notes/ota_ab.md section 9).
+
+The run of 46.5 minutes is within the 50 minutes that the windows' work was allowed, and misses the specification's aim of 30 minutes, so ci_time stays in signoff/pending with it.

@@ -31,8 +31,9 @@ SAMPLE_LEAD = 5e-9
 CM_LIMIT = 20e-3
 DRIFT_LIMIT = 1e-3
 # The fit leaves under 1 uV rms in every tones window of the sign-off. A slow
-# tail that is not one of the ladder's modes leaves its curvature here, so the
-# limit refuses every such tail that could move a gain by 0.01 dB.
+# tail that is not one of the ladder's modes leaves its curvature here. Over
+# the whole 5 kHz period, a 60 us tail or a ramp small enough to pass moves a
+# gain by at most 0.005 dB.
 RESIDUAL_LIMIT = 20e-6
 TRANSIENT_LIMIT = 5e-3
 # With every harmonic in the fit, what is left of a slow tail reaches HD3 at
