@@ -216,7 +216,7 @@ The running-state benches, their least-squares windows and the overload in the s
      - settle_us was read from the 48 samples before the overload at 75 us with 8 settled samples, so a start-up of 64 to 200 us gave no figure.
      - moderate
      - A filter that has not settled by 75 us runs again with the overload at 225 us. A filter that settles as today runs once.
-     - measure/test_startup.py: a start-up that settles at 150 us reads 150 us from the second run, and one that settles at 300 us fails.
+     - measure/test_startup.py: a start-up that settles at 150 us reads 150.8 us, the first ADC instant after it, from the second run, and one that settles at 300 us fails.
    * - N6
      - ota_ab_dc read the class-AB cmc slope as -33, -30, -30 and -36 V/V at tt, ss_cold, ss_hot and ff_cold, exactly vdd over its 0.1 V sweep, and at ss_cold its operating points came from ngspice's transient fallback.
      - minor
@@ -231,4 +231,4 @@ The running-state benches, their least-squares windows and the overload in the s
      - In a fresh clone, `make sim` stopped at once because it built nothing that it simulated, and the Python packages came only from .ci/run.
      - moderate
      - make builds the venv in build/venv from requirements.txt, the capacitor arrays, the layout of integ3 and its extraction before it simulates, and runs every recipe with the venv first on PATH. .ci/run calls `make test`.
-     - In a copy of the tree without build/ and with an empty HOME, `make sim` built everything and printed the tt gains (07:17 to 07:39 UTC on 2026-12-25, with mismatch samples then), and `make build unit` passed. In the clean-clone CI run of 5e6f645, .ci/run set everything up through `make test`.
+     - In a copy of the tree without build/ and with an empty HOME, `make sim` built everything and printed the tt gains (07:17 to 07:39 UTC on 2026-12-25, with mismatch samples then), and `make build unit` passed. In the clean-clone CI run of 5e6f645, .ci/run set everything up through `make test`. In a fresh clone of 50bf8e2 with ../shared beside it and an empty HOME, `make sim` built the venv, the arrays, the layout and its extraction and printed 0.0029, -3.0112 and 18.054 dB at tt in 846 s (09:03 to 09:17 UTC).

@@ -88,7 +88,7 @@ For the window from period 48 the old fit gave no V2 figure, because its 64 samp
 
 The overload row read the 20 kHz gain 32 periods after the overload and allowed 0.5 V in the fitted modes, so it could not tell a clean recovery from a slow one. A 10 mV differential tail of 200 us from the overload's end moved the gain by 0.044 dB against a limit of 0.05 dB and passed. The start-up figure was read from the 48 samples before the overload at 75 us and needed 8 settled samples, so a filter that settled between 64 and 200 us, which the specification allows, gave no figure.
 
-The startup bench now prints recovery_periods, the periods from the overload's end until the differential output stays within 1 mV of the ideal ladder's steady response to the 20 kHz tone after it. The ideal ladder of the netlist rings down from rail-to-rail states at 3.6 V in 91 periods (model/ladder.py, clipped_ring_down), and the project row overload_recovery_time allows 16 more, 107 periods. The run lasts 115 periods after the overload, and the gain row reads its last 32 periods with the normal 5 mV limit on the modes. The 10 mV tail reads 108 periods and fails the row (measure/test_startup.py). A filter that has not settled by 75 us is run again with the overload at 225 us, so settle_us is read up to 212 us, and a synthetic start-up that settles at 150 us reads 150 us. A filter that settles as this one does runs once.
+The startup bench now prints recovery_periods, the periods from the overload's end until the differential output stays within 1 mV of the ideal ladder's steady response to the 20 kHz tone after it. The ideal ladder of the netlist rings down from rail-to-rail states at 3.6 V in 91 periods (model/ladder.py, clipped_ring_down), and the project row overload_recovery_time allows 16 more, 107 periods. The run lasts 115 periods after the overload, and the gain row reads its last 32 periods with the normal 5 mV limit on the modes. The 10 mV tail reads 108 periods and fails the row (measure/test_startup.py). A filter that has not settled by 75 us is run again with the overload at 225 us, so settle_us is read up to 212 us, and a synthetic start-up that settles at 150 us reads 150.8 us, the first ADC instant after it. A filter that settles as this one does runs once.
 
 The table gives the startup runs at tt (07:15 to 07:41 UTC on 2026-12-25) and ss_cold (07:49 to 08:05 UTC), each one `signoff sim signoff/morel_ladder.toml startup --corner C --samples 0` on a machine that other runs shared.
 
