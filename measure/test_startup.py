@@ -180,3 +180,16 @@ def test_recovery_time_counts_the_last_excursion():
     assert startup.recovery_time(error, 1e-3, 30) == 13
     assert startup.recovery_time(np.zeros(40), 1e-3, 30) == 0
     assert startup.recovery_time(np.full(40, 2e-3), 1e-3, 30) == 31
+
+
+
+def test_ringing_in_the_gain_window_is_refused(startup_run):
+    # 20 mV in the ladder's real mode at the gain window's start, against the 5 mV limit on the modes
+    idle = startup.IDLE_PERIODS[0]
+    start = (startup.run_periods(idle) - startup.GAIN_SAMPLES) / FCLK
+
+    def ringing(time, end):
+        periods = np.round((time + SAMPLE_LEAD) * FCLK - 0.5) - start * FCLK
+        return np.where(periods >= 0, 20e-3 * 0.8222 ** np.maximum(periods, 0), 0.0)
+    with pytest.raises(MeasureError, match="natural modes"):
+        startup_run(40e-6, ringing)
