@@ -36,7 +36,6 @@ OUTPUTS = (("xdut.v1p", "xdut.v1n"), ("xdut.v2p", "xdut.v2n"), ("outp", "outn"))
 TRAN_LINE = re.compile(r"^(tran \S+ )(\S+)( 0 \S+(?: uic)?)$", re.MULTILINE)
 
 
-
 @dataclass(frozen=True)
 class Bench:
     deck: str
@@ -84,11 +83,6 @@ def state_lines(states):
     return lines
 
 
-def shortened(deck, window, fclk):
-    """The deck with its transient stopped at the end of `window`, half a period after its last sample."""
-    return with_stop(deck, window.periods / fclk)
-
-
 def with_stop(deck, stop):
     """The deck with its bench transient stopped at `stop` s."""
     text, count = TRAN_LINE.subn(lambda match: f"{match.group(1)}{stop * 1e6:.6g}u{match.group(3)}", deck)
@@ -101,9 +95,8 @@ def in_sample():
     return bool(os.environ.get("SIGNOFF_SEED", "").strip())
 
 
-def check_log(text, what):
-    """A dropped hold or a transient operating point fails the run."""
-    check_start(text, what)
+# a dropped hold or a transient operating point fails the run
+check_log = check_start
 
 # ------------------------------------------------------------------------------
 # Run
@@ -130,7 +123,7 @@ def run(name, header, netlist, folder, fclk, runner=None, deck=None):
     if window:
         print(f"running: mismatch sample, {name} runs {window.periods} periods for "
               f"{', '.join(window.printed)} alone", file=sys.stderr)
-        deck = shortened(deck, window, fclk)
+        deck = with_stop(deck, window.periods / fclk)
     text = (runner or Runner(workers=1)).run(folder / name, deck)
     check_log(text, name)
     if not bench.spectrum:
