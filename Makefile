@@ -81,11 +81,14 @@ sim: $(EXTRACTED) | $(VENV_DONE)
 unit: | $(VENV_DONE)
 	$(PYTHON) -m pytest
 
-# The drawn integrator first, then the filter. Both verdicts and the open
-# items are printed whatever the outcome.
+# The drawn integrator's sign-off runs beside the filter's, whose longest runs
+# start first, and its report follows the filter's. Both verdicts and the
+# open items are printed whatever the outcome.
 signoff: build
-	status=0; signoff run signoff/integ3.toml || status=1; \
+	status=0; signoff run signoff/integ3.toml > build/integ3.signoff.log 2>&1 & block=$$!; \
 	  signoff run $(CONFIG) || status=1; \
+	  wait $$block || status=1; \
+	  echo; cat build/integ3.signoff.log || status=1; \
 	  echo; echo "Open items (signoff/pending)"; cat signoff/pending || status=1; \
 	  exit $$status
 

@@ -21,6 +21,8 @@ vinn tonen vss dc {vcm_in} sin({vcm_in} -0.5 10k)
 rsp tonep inp {rsrc}
 rsn tonen inn {rsrc}
 
+* gear at ngspice's own trtol, the only setting tried that the convergence
+* run of DR9 holds within 1 dB (doc/simulation_time.rst section 8)
 .option method=gear reltol=1e-4
 .control
 set num_threads=1

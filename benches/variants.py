@@ -49,9 +49,9 @@ FINER_STEP = [(r"^tran 10n (\S+) 0 20n$", r"tran 5n \1 0 10n")]
 
 
 def chain(side, sign):
-    """Tone sources in series from vss to the tone node of one side."""
+    """Tone sources in series from vss to the node of one side that the tones deck gates."""
     half = sign * response.AMPLITUDE / 2
-    nodes = ["vss", *(f"sin{side}{k}" for k in range(1, len(response.BINS))), f"tone{side}"]
+    nodes = ["vss", *(f"sin{side}{k}" for k in range(1, len(response.BINS))), f"tones{side}"]
     lines = []
     for k, index in enumerate(response.BINS):
         name = f"vin{side}" if k == 0 else f"vin{side}{k + 1}"
@@ -62,8 +62,8 @@ def chain(side, sign):
 
 
 RESPONSE_SOURCES = "\n".join([
-    f"* {len(response.BINS)} tones of {response.AMPLITUDE * 1e3:g} mV peak differential "
-    "through 1 kOhm a side", *chain("p", 1), *chain("n", -1)])
+    f"* {len(response.BINS)} tones of {response.AMPLITUDE * 1e3:g} mV peak differential, "
+    "up to the overload, which the run stops before", *chain("p", 1), *chain("n", -1)])
 RESPONSE_STOP = (response.SETTLE_PERIODS + response.SAMPLES) / FCLK
 
 RESPONSE = [
@@ -84,6 +84,12 @@ RUNNING = "python3 -m measure.running {bench} --deck {deck}"
 VARIANTS = {
     # full amplitude at a tenth of the tolerance and half the step
     "convergence_hd3": ("hd3", RUNNING, [(r"reltol=1e-4", "reltol=1e-5"), *FINER_STEP], []),
+    # the truncation tolerance of the other whole-filter benches, and twice that,
+    # against the convergence run (doc/simulation_time.rst section 8)
+    "trtol14_hd3": ("hd3", RUNNING, [(r"reltol=1e-4$", "reltol=1e-4 trtol=14")], []),
+    "trtol20_hd3": ("hd3", RUNNING, [(r"reltol=1e-4$", "reltol=1e-4 trtol=20")], []),
+    # the trapezoidal rule of the tones bench at the hd3 bench's trtol
+    "trap_hd3": ("hd3", RUNNING, [(r"method=gear reltol=1e-4$", "method=trap reltol=1e-4")], []),
     # ADC tracking from 12 ns after the rising edge, as soon as p2 has fallen at ss_hot
     "adc_early_tones": ("tones", RUNNING, [], ADC_EARLY),
     "adc_early_hd3": ("hd3", RUNNING, [], ADC_EARLY),

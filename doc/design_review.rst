@@ -170,8 +170,8 @@ The second landing was read again with a clean-clone sign-off and whole-filter r
    * - M3
      - The overload bench ramps the supply and starts the 1.3 V overload at t = 0, so the running filter sees about 55 us of it, and at ff_cold the input tops out at 2.95 V, 0.65 V below the 3.6 V rail.
      - moderate
-     - The overload moves into the startup run, which keeps its supply ramp. The filter idles to 75 us, beyond the slowest start-up of 47.7 us at ss_cold, and then takes one 20 kHz cycle with each input from 50 mV to vdd - 50 mV about vdd/2 in opposite phases. A 20 kHz tone follows, and 32 periods after the overload its gain is held within 0.05 dB of the ideal ladder of the netlist. The run prints the input's distance from each rail and the largest move of vcm, vbcm and vbn at the sampling instants.
-     - The row overload_recovery at every corner, from the startup run (measure/startup.py), in the clean-clone CI run of 47b073c (02:20 to 03:04 UTC on 2026-12-25), which read 0.0024 to 0.0034 dB, inputs 50 mV from each rail, and vcm moving at most 11.0 mV (ss_cold).
+     - The overload is applied to the running filter: one 20 kHz cycle with each input from 50 mV to vdd - 50 mV about vdd/2 in opposite phases, then a 20 kHz tone, whose gain is held within 0.05 dB of the ideal ladder of the netlist. The run prints the input's distance from each rail and the largest move of vcm, vbcm and vbn at the sampling instants. It first moved into the startup run after 75 us of idle, beyond the slowest start-up of 47.7 us at ss_cold. Since the second attempt on the sign-off's time it follows the 148-period tones window of the tones run at each corner, once that window's settling checks have passed (doc/notes/filter.md section 16).
+     - The row overload_recovery at every corner, from the startup run, in the clean-clone CI run of 47b073c (02:20 to 03:04 UTC on 2026-12-25), which read 0.0024 to 0.0034 dB, inputs 50 mV from each rail, and vcm moving at most 11.0 mV (ss_cold). Since then the rows overload_recovery_time and overload_recovery at every corner, from the tones run (measure/overload.py), in the sign-off runs of doc/simulation_time.rst section 8.
    * - M7
      - The clean-clone CI run took 106.8 minutes on eight cores, with 33 whole-filter transients, eight of them copies of a tones run, each starting with 40 to 50 us of supply ramp.
      - serious
@@ -181,7 +181,7 @@ The second landing was read again with a clean-clone sign-off and whole-filter r
 5 Review of the third landing
 =============================
 
-The running-state benches, their least-squares windows and the overload in the startup run were read again, and each finding was reproduced on synthetic waveforms through the project's own fit. The table gives each finding with its failing case, the fix and the test or run that covers it. The unit tests of measure/test_windows.py and measure/test_startup.py run each bench as the sign-off does (`measure.running.run` and `measure.startup.run` with the ideal ladder of the netlist), with a written waveform in place of ngspice.
+The running-state benches, their least-squares windows and the overload in the startup run were read again, and each finding was reproduced on synthetic waveforms through the project's own fit. The table gives each finding with its failing case, the fix and the test or run that covers it. The unit tests of measure/test_windows.py, measure/test_overload.py and measure/test_startup.py run each bench as the sign-off does (`measure.running.run` and `measure.startup.run` with the ideal ladder of the netlist), with a written waveform in place of ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -205,8 +205,8 @@ The running-state benches, their least-squares windows and the overload in the s
    * - N3
      - The recovery window opened 32 periods after the overload, allowed 0.5 V of modes and was judged by the 20 kHz gain alone, so a 10 mV differential tail of 200 us moved the gain by 0.044 dB and passed. The datasheet quoted a bench that is gone.
      - serious
-     - The startup bench prints recovery_periods, the periods from the overload's end until the differential output stays within 1 mV of the ideal ladder's steady response to the tone after it. The project row overload_recovery_time holds it to 107 periods, the ideal ladder's 91-period ring-down from rail-to-rail states at 3.6 V and a margin of 16. The run lasts 115 periods after the overload, and the gain row reads its last 32 periods with the normal 5 mV limit on the modes. The datasheet quotes its figures from their runs.
-     - measure/test_startup.py: the ideal ladder's own recovery from the bench's stimulus reads 83 to 85 periods, and the 10 mV tail reads 108 periods, over the limit. model/test_ladder.py: the clipped ring-down of the designed ladder is 91 periods at 3.6 V.
+     - The overload's run prints recovery_periods, the periods from the overload's end until the differential output stays within 1 mV of the ideal ladder's steady response to the tone after it. The project row overload_recovery_time holds it to 107 periods, the ideal ladder's 91-period ring-down from rail-to-rail states at 3.6 V and a margin of 16. The run lasts 115 periods after the overload, and the gain row reads its last 32 periods with the normal 5 mV limit on the modes. The datasheet quotes its figures from their runs. The overload ran in the startup run then and runs in the tones run at each corner now (M3).
+     - measure/test_overload.py, through `running.run("tones")` as the sign-off runs it at a corner: the ideal ladder's own recovery from the bench's stimulus reads 84 periods, the 10 mV tail reads 108 periods, over the limit, and 20 mV of ringing in the gain window is refused while the tones' figures stay. model/test_ladder.py: the clipped ring-down of the designed ladder is 91 periods at 3.6 V.
    * - N4
      - Over one 10 kHz period the mode columns carry 1.97 of HD4 and 0.72 of HD5 into HD3, so HD3 of -100 dBc beside HD5 of -110 dBc read -98.4 to -102.1 dBc as the window moved, and HD3 of -70 dBc beside HD5 of -88 dBc left 25 uV of residual and gave no figure.
      - serious
@@ -215,8 +215,8 @@ The running-state benches, their least-squares windows and the overload in the s
    * - N5
      - settle_us was read from the 48 samples before the overload at 75 us with 8 settled samples, so a start-up of 64 to 200 us gave no figure.
      - moderate
-     - A filter that has not settled by 75 us runs again with the overload at 225 us. A filter that settles as today runs once.
-     - measure/test_startup.py: a start-up that settles at 150 us reads 150.8 us, the first ADC instant after it, from the second run, and one that settles at 300 us fails.
+     - A filter that has not settled by the end of the first run runs again to 225 us. The first run ended at the overload at 75 us, and ends at 60.9 us since the overload left the startup run. A filter that settles as today runs once.
+     - measure/test_startup.py: a start-up that settles at 150 us reads 150.8 us, the first ADC instant after it, from the second run, one that settles at 57 us, too late for 8 settled samples in the first run, reads 57.0 us from the second, and one that settles at 300 us fails.
    * - N6
      - ota_ab_dc read the class-AB cmc slope as -33, -30, -30 and -36 V/V at tt, ss_cold, ss_hot and ff_cold, exactly vdd over its 0.1 V sweep, and at ss_cold its operating points came from ngspice's transient fallback.
      - minor

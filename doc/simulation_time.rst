@@ -609,3 +609,148 @@ The table gives the figures at tt and ss_cold of the CI run of 47b073c and of th
 HD3 at V2 moved by 3.23 dB at ss_cold because the old window misread it: on one 224-period run at ss_cold, windows of the old fit that opened 20 to 96 periods after t = 0 read V2 from -119.2 to -104.7 dBc, and windows of the present fit from -110.5 to -110.3 dBc (doc/notes/filter.md section 14). The class-AB cmc slope of ota_ab_dc is now read at 1 kHz, so its figure changed meaning and size (-2353 V/V at tt, doc/notes/ota_ab.md section 9).
 
 The run of 46.5 minutes is within the 50 minutes that the windows' work was allowed, and misses the specification's aim of 30 minutes, so ci_time stays in signoff/pending with it.
+
+8 Second attempt
+================
+
+This attempt cut the time points of the whole-filter runs where their figures allow it, moved the overload out of the startup run, which set the tail, and ran the drawn integrator's sign-off beside the filter's. Every row, corner, mismatch sample and planted fault of before is still in the sign-off.
+
+8.1 Where the time points go
+----------------------------
+
+A 10-period slice of the tones bench at tt from the running state (benches/tones.sp with its transient cut to 15.625 us, 10:18 to 10:19 UTC on 2026-12-25, alone on the machine) took 8,223 time points, 6,120 accepted and 2,103 rejected, in 28,108 Newton iterations and 58.8 s, of which 45.2 s went to loading the devices and 11.2 s to the matrix. Of the 612 accepted points a period in periods 2 to 10, about 530 fall within 40 ns after the rising clock edge and within 70 ns about the falling one. There the clock's edges, the clock generator's eight outputs and the switches they drive force steps of 15 to 25 ps over 0.5 to 1 ns at each edge, and each of the ADC's three own breakpoints (15 and 17 ns after the rising edge and 2 ns before the falling one) restarts the step at a few picoseconds, which then takes 10 to 20 points to grow back. The 20 ns maximum step sets about 75 points a period between the edges. Device evaluation, not the matrix, costs the time, and the edges, not the quiet stretches, set the count of points.
+
+The same slice was then run with each looser setting below, six at once on six cores (10:22 to 10:24 UTC), and the trapezoidal rule in two more slices (11:50 UTC), in copies of the project. The counts do not depend on what else shares the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Time points
+     - Accepted
+     - Rejected
+     - Iterations
+     - Iterations against reltol 1e-4
+   * - reltol 1e-4, trtol 7 (ngspice's own), 20 ns maximum step, the sign-off's setting
+     - 8,223
+     - 6,120
+     - 2,103
+     - 28,108
+     - 1.00
+   * - trtol 14
+     - 6,454
+     - 4,853
+     - 1,601
+     - 22,814
+     - 0.81
+   * - trtol 20
+     - 5,757
+     - 4,350
+     - 1,407
+     - 20,716
+     - 0.74
+   * - trtol 14 and a 50 ns maximum step
+     - 6,026
+     - 4,452
+     - 1,574
+     - 22,013
+     - 0.78
+   * - reltol 3e-4
+     - 5,689
+     - 4,281
+     - 1,408
+     - 20,018
+     - 0.71
+   * - reltol 1e-3
+     - 3,717
+     - 2,920
+     - 797
+     - 14,655
+     - 0.52
+   * - the trapezoidal rule
+     - 5,996
+     - 4,520
+     - 1,476
+     - 21,203
+     - 0.75
+   * - the trapezoidal rule and trtol 14
+     - 4,887
+     - 3,696
+     - 1,191
+     - 18,147
+     - 0.65
+
+8.2 The convergence run against each setting
+--------------------------------------------
+
+The full-swing hd3 bench is the one whose figure a looser tolerance moves first. It was run at tt and ss_cold with each setting and with the convergence run of DR9 (`make variant VARIANT=convergence_hd3`: reltol 1e-5, trtol 7, a 5 ns print step and a 10 ns maximum step), each a whole 148-period hd3 run in its own copy of the project, eight at a time on the eight cores, from 10:24 to 11:02 UTC on 2026-12-25. The trtol runs are `make variant VARIANT=trtol14_hd3` and `trtol20_hd3`. The sign-off's own figures are those of the CI run of 5e6f645. The table gives HD3 at the output and at V2, in dBc, and how far each lies from the convergence run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - tt, output
+     - tt, V2
+     - ss_cold, output
+     - ss_cold, V2
+     - Largest distance from the convergence run
+   * - convergence run
+     - -104.67
+     - -100.77
+     - -101.22
+     - -109.98
+     -
+   * - the sign-off's setting (CI of 5e6f645)
+     - -105.01
+     - -100.89
+     - -101.79
+     - -110.45
+     - 0.57 dB
+   * - trtol 14
+     - -104.81
+     - -100.39
+     - -102.20
+     - -111.01
+     - 1.03 dB (ss_cold, V2), 0.98 dB at the output
+   * - trtol 20
+     - -104.82
+     - -100.25
+     - -101.60
+     - -107.69
+     - 2.29 dB
+   * - trtol 14 and a 50 ns maximum step
+     - -105.35
+     - -100.84
+     - -102.33
+     - -111.56
+     - 1.58 dB
+   * - reltol 3e-4
+     - -103.61
+     - -98.83
+     - -104.08
+     - -109.94
+     - 2.86 dB
+   * - reltol 1e-3
+     - -97.11
+     - no figure (the V2 window was refused)
+     - -103.40
+     - -111.67
+     - 7.56 dB
+   * - the trapezoidal rule (`make variant VARIANT=trap_hd3`, 12:52 to 13:03 UTC, four corners at once)
+     - -104.26
+     - -100.40
+     - -102.02
+     - -108.49
+     - 1.49 dB (ss_cold, V2)
+
+No looser setting keeps HD3 clearly within the 1 dB of DR9: trtol 14 comes to 0.98 dB at the output and 1.03 dB at V2 at ss_cold. The trapezoidal rule, which took 25% fewer iterations than gear in the whole hd3 run (344,891 against 460,737 at tt), comes to 1.49 dB, and at ss_hot and ff_cold it moved HD3 at the output by 1.69 and 1.91 dB from the sign-off's figures (-112.58 and -110.00 dBc). The hd3 bench therefore keeps gear at reltol 1e-4 and trtol 7. The tones, agreement, supply and startup benches read gains, a current and a settling time, which trtol 14 leaves where they were (section 8.4), so those four benches run at trtol 14, the first three by the trapezoidal rule. The 50 ns maximum step saved only 2% more iterations than trtol 14 alone and was not kept.
+
+8.3 The changes
+---------------
+
+- The overload and the recovery from it follow the tones window in the tones run at each corner, the first four runs that the sign-off starts, where they sat in the startup run, which started 22nd and set the tail (doc/notes/filter.md section 16). A corner's tones run lasts 295 periods, and the startup run ends at 60.9 us (39 periods) unless the filter has not settled by then.
+- The tones, agreement and supply benches integrate by the trapezoidal rule at trtol 14, and the startup bench by gear at trtol 14, since the trapezoidal rule stopped on its supply ramp (doc/notes/filter.md section 17). The hd3 bench keeps gear at trtol 7 (section 8.2).
+- The drawn integrator's sign-off runs beside the filter's, so its four integ3_gain runs fill cores that the filter's first runs leave free only later, where they ran alone before the filter's rows.
+- The layout script makes every kit PCell that the drawing uses in one KLayout run (layout/integ3.py, PCELLS_USED), where it started KLayout once for each of its 22 PCells. `make layout` in a clean build took 84 s before, with eight simulations sharing the machine, and 4.6 s after, with the same geometry, polygon for polygon.
+
+In the CI run of 5e6f645 the build, the unit tests and the drawn integrator's sign-off took 258 s before the filter's rows began. In the two trials of section 8.4 the rows began 59 and 63 s after .ci/run started.

@@ -7,6 +7,7 @@ import json
 import math
 import os
 import subprocess
+import sys
 from collections import defaultdict
 
 import gdstk
@@ -63,6 +64,35 @@ def um(value):
     return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
 
 
+# Every PCell that the drawing asks for, made in one KLayout run before it
+# starts, since each run spends about 3 s loading the kit. A PCell missing
+# here is still made, in a run of its own, and build() names it.
+PCELLS_USED = [
+    ("cmim", {"l": "12.5u", "w": "12.5u"}),
+    ("cmim", {"l": "12.91u", "w": "12.91u"}),
+    ("cmim", {"l": "18.26u", "w": "18.26u"}),
+    ("cmim", {"l": "49u", "w": "49u"}),
+    ("cmim", {"l": "7.74u", "w": "32.49u"}),
+    ("cmim", {"l": "8.29u", "w": "25.395u"}),
+    ("nmosHV", {"l": "0.45u", "ng": "1", "w": "1.5u"}),
+    ("nmosHV", {"l": "1u", "ng": "1", "w": "2u"}),
+    ("nmosHV", {"l": "1u", "ng": "1", "w": "4u"}),
+    ("nmosHV", {"l": "1u", "ng": "5", "w": "20u"}),
+    ("nmosHV", {"l": "2u", "ng": "1", "w": "2u"}),
+    ("nmosHV", {"l": "2u", "ng": "1", "w": "4u"}),
+    ("nmosHV", {"l": "2u", "ng": "2", "w": "22u"}),
+    ("nmosHV", {"l": "2u", "ng": "2", "w": "25u"}),
+    ("nmosHV", {"l": "2u", "ng": "5", "w": "20u"}),
+    ("pmosHV", {"l": "0.4u", "ng": "1", "w": "4u"}),
+    ("pmosHV", {"l": "1u", "ng": "1", "w": "12u"}),
+    ("pmosHV", {"l": "1u", "ng": "1", "w": "18u"}),
+    ("pmosHV", {"l": "1u", "ng": "2", "w": "36u"}),
+    ("pmosHV", {"l": "2u", "ng": "1", "w": "12u"}),
+    ("pmosHV", {"l": "2u", "ng": "1", "w": "6u"}),
+    ("rppd", {"b": "0", "l": "6u", "w": "1u"}),
+]
+
+
 def pcell_key(name, params):
     return name + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items()))
 
@@ -87,12 +117,16 @@ def make_pcells(requests):
 
 
 _cells = {}
+# PCells that were not in PCELLS_USED
+_unlisted = []
 
 
 def pcell(library, name, **params):
     """Kit PCell as a gdstk cell, without its labels and pin shapes."""
     key = pcell_key(name, params).replace(".", "p")
     if key not in _cells:
+        if (name, params) not in PCELLS_USED:
+            _unlisted.append((name, params))
         make_pcells([(name, params)])
         source = gdstk.read_gds(os.path.join(PCELLS, key + ".gds"))
         found = [c for c in source.cells if c.name == name][0]
@@ -721,6 +755,7 @@ def band(draw, y0, names, x_left, placed):
 
 
 def build(out):
+    make_pcells(PCELLS_USED)
     draw = Drawing()
 
     # transistor bands right of the spine
@@ -781,6 +816,9 @@ def build(out):
     assert x_end < x_right, f"spine ends at {x_end:.1f}, past the rows at {x_right:.1f}"
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     draw.library.write_gds(out)
+    for name, params in _unlisted:
+        print(f"integ3: PCell {pcell_key(name, params)} is not in PCELLS_USED and was made on its own",
+              file=sys.stderr)
 
 
 def main():

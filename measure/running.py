@@ -8,10 +8,12 @@ CMFB and ADC nodes sit where the design holds them (benches/running_state.spice)
 and the integrator outputs sit at the steady state of the bench's stimulus in
 the ladder of the netlist's own capacitors, with ideal OTAs. What the
 transistors do otherwise decays in the ladder's natural modes, which the
-window's fit takes out. In a mismatch sample ($SIGNOFF_SEED set) a bench
-with a sample window runs only as long as that window and prints only its
-figures. It exits non-zero, printing no figure, when the netlist, the run or
-the window fails.
+window's fit takes out. At a corner the tones run goes on past its window
+into an overload and the filter's recovery (measure/overload.py), whose
+failure is reported without losing the tones' figures. In a mismatch sample
+($SIGNOFF_SEED set) a bench with a sample window runs only as long as that
+window and prints only its figures. It exits non-zero, printing no figure,
+when the netlist, the run or the window fails.
 """
 
 import os
@@ -20,7 +22,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from measure import spectrum
+from measure import overload, spectrum
 from measure.loops import ROOT, VALUE_PATTERN, Runner, SimulationError, check_start, environment_path
 from measure.spectrum import MeasureError
 from model import ladder
@@ -43,10 +45,13 @@ class Bench:
     tones: tuple
     # figures from the spectrum windows, or only those that the deck prints
     spectrum: bool = True
+    # an overload and the recovery from it after the window, at a corner
+    overload: bool = False
 
 
 BENCHES = {
-    "tones": Bench("benches/tones.sp", tuple((frequency, peak) for frequency, _, peak, _ in spectrum.TONES)),
+    "tones": Bench("benches/tones.sp", tuple((frequency, peak) for frequency, _, peak, _ in spectrum.TONES),
+                   overload=True),
     "hd3": Bench("benches/hd3.sp", ((10e3, 1.0),)),
     "agreement": Bench("benches/agreement.sp", ((20e3, 0.1),)),
     "supply": Bench("benches/supply.sp", (), spectrum=False),
@@ -85,7 +90,7 @@ def state_lines(states):
 
 def with_stop(deck, stop):
     """The deck with its bench transient stopped at `stop` s."""
-    text, count = TRAN_LINE.subn(lambda match: f"{match.group(1)}{stop * 1e6:.6g}u{match.group(3)}", deck)
+    text, count = TRAN_LINE.subn(lambda match: f"{match.group(1)}{stop * 1e6:.9g}u{match.group(3)}", deck)
     if count != 1:
         raise MeasureError(f"the deck holds {count} bench transients, expected 1")
     return text
@@ -109,21 +114,30 @@ def environment():
             environment_path("SIGNOFF_DIR"), spectrum.environment_float("SIGNOFF_FCLK"))
 
 
-def run(name, header, netlist, folder, fclk, runner=None, deck=None):
+def run(name, header, netlist, folder, fclk, runner=None, deck=None, vdd=None):
     """Run bench `name` from the running state and return its figures.
 
     deck: another deck for the bench's stimulus and window, such as a run
-    outside CI at a tighter tolerance.
+    outside CI at a tighter tolerance. vdd: the corner's supply, which an
+    overload needs.
     """
     bench = BENCHES[name]
     model = ideal_ladder(netlist, fclk)
     states = model.held_states(bench.tones, fclk)
     deck = deck_text(Path(deck) if deck else ROOT / bench.deck, header, netlist, state_lines(states))
     window = spectrum.SAMPLE_WINDOWS.get(name) if in_sample() else None
+    if bench.overload:
+        # the overload starts as the window of a corner run ends
+        start = spectrum.WINDOWS[name].periods
+        deck = overload.with_start(deck, start, fclk)
     if window:
         print(f"running: mismatch sample, {name} runs {window.periods} periods for "
               f"{', '.join(window.printed)} alone", file=sys.stderr)
         deck = with_stop(deck, window.periods / fclk)
+    elif bench.overload:
+        if vdd is None:
+            raise MeasureError(f"{name}: the overload needs the corner's supply")
+        deck = with_stop(deck, (start + overload.periods()) / fclk)
     text = (runner or Runner(workers=1)).run(folder / name, deck)
     check_log(text, name)
     if not bench.spectrum:
@@ -131,7 +145,13 @@ def run(name, header, netlist, folder, fclk, runner=None, deck=None):
         if not figures:
             raise MeasureError(f"{name}: the deck printed no figure")
         return figures
-    return spectrum.bench_figures(name, str(folder / name), fclk, model.poles(), window)
+    figures = spectrum.bench_figures(name, str(folder / name), fclk, model.poles(), window)
+    if bench.overload and not window:
+        try:
+            figures.update(overload.figures(name, folder / name, fclk, vdd, model, start, bench.tones))
+        except MeasureError as error:
+            print(f"running: overload {error}", file=sys.stderr)
+    return figures
 
 
 def main(argv=None):
@@ -143,7 +163,8 @@ def main(argv=None):
         print(f"usage: python3 -m measure.running {{{','.join(BENCHES)}}} [--deck PATH]", file=sys.stderr)
         return 2
     try:
-        figures = run(argv[0], *environment(), deck=deck)
+        vdd = spectrum.environment_float("SIGNOFF_VDD") if BENCHES[argv[0]].overload else None
+        figures = run(argv[0], *environment(), deck=deck, vdd=vdd)
     except (MeasureError, SimulationError, ModelError) as error:
         print(f"running: {error}", file=sys.stderr)
         return 1

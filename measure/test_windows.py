@@ -4,13 +4,14 @@
 import numpy as np
 import pytest
 
-from measure import running
+from measure import overload, running
 from measure import spectrum as s
 from measure.test_response import cells_file
 from measure.test_spectrum import held
 
 FCLK = 640e3
 VCM = 1.65
+VDD = 2 * VCM
 POINTS_PER_PERIOD = 16
 
 # ------------------------------------------------------------------------------
@@ -50,17 +51,22 @@ class WaveRunner:
         return f"Circuit: {self.bench}\nDone\n"
 
 
-@pytest.fixture()
-def bench(tmp_path, monkeypatch):
-    """Runs a whole-filter bench as the sign-off does, with a waveform in place of ngspice."""
+def corner_inputs(tmp_path, monkeypatch):
+    """Header and cells file of a run at a corner, outside any mismatch sample."""
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     header = tmp_path / "header.spice"
     header.write_text("* tt\n")
-    netlist = cells_file(tmp_path)
+    return header, cells_file(tmp_path)
+
+
+@pytest.fixture()
+def bench(tmp_path, monkeypatch):
+    """Runs a whole-filter bench as the sign-off does, with a waveform in place of ngspice."""
+    header, netlist = corner_inputs(tmp_path, monkeypatch)
 
     def run(name, differential):
         runner = WaveRunner(name, differential)
-        figures = running.run(name, header, netlist, tmp_path, FCLK, runner)
+        figures = running.run(name, header, netlist, tmp_path, FCLK, runner, vdd=VDD)
         return figures, runner.deck
     run.ladder = running.ideal_ladder(netlist, FCLK)
     return run
@@ -131,7 +137,8 @@ def test_tones_window_reads_the_ladder(bench):
     assert figures["gain_5k_db"] == pytest.approx(ideal[0], abs=1e-4)
     assert figures["gain_20k_db"] == pytest.approx(ideal[1], abs=1e-4)
     assert figures["atten_40k_db"] == pytest.approx(-ideal[2], abs=1e-4)
-    assert run_stop(deck) == pytest.approx(s.WINDOWS["tones"].periods / FCLK)
+    # the overload and the recovery from it follow the window
+    assert run_stop(deck) == pytest.approx((s.WINDOWS["tones"].periods + overload.periods()) / FCLK)
 
 
 @pytest.mark.parametrize("case", TAILS)
@@ -152,7 +159,8 @@ def test_corner_runs_the_whole_window(bench, monkeypatch):
     monkeypatch.setenv("SIGNOFF_SEED", "")
     figures, deck = bench("tones", steady(bench.ladder, TONE_INPUTS))
     assert set(FIGURES) <= set(figures)
-    assert run_stop(deck) == pytest.approx(s.WINDOWS["tones"].periods / FCLK)
+    # the overload and the recovery from it follow the window
+    assert run_stop(deck) == pytest.approx((s.WINDOWS["tones"].periods + overload.periods()) / FCLK)
 
 # ------------------------------------------------------------------------------
 # What is left of the start: the whole window counts

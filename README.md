@@ -73,16 +73,16 @@ The table lists the two commands that a fresh clone starts with.
 
 | Command | Action |
 |---|---|
-| `make sim` | builds the Python environment, the capacitor arrays, the layout of integ3 and its extraction, then runs the whole filter at the typical corner (no mismatch samples) and prints its gains |
+| `make sim` | builds the Python environment, the capacitor arrays, the layout of integ3 and its extraction, then runs the tones bench of the whole filter at the typical corner (no mismatch samples) and prints its gains and its recovery from the overload that follows them |
 | `make test` | what CI runs (`.ci/run`): builds the same and the gm/ID tables, runs the unit tests, then `signoff run` on signoff/integ3.toml and on signoff/morel_ladder.toml, and prints signoff/pending |
 
 The Python environment is a venv in build/venv, installed from requirements.txt with pip, so the first command needs the package index. Every recipe runs the venv's python3, and so do the command benches that signoff starts from make. Each target rebuilds only what is older than its sources, and the venv is installed again when requirements.txt changes. `make CORNER=ss_cold sim` runs another corner, and `make clean` removes build/.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints after both verdicts.
 
-Runs too long for CI are make targets, recorded in doc/open_runs.rst: `make variant VARIANT=NAME` (the convergence run of hd3 and the ADC window runs of benches/variants.py), `make response` (the frequency response from 13 tones at once), `make hd3-mismatch CORNER=ss_cold`, `make crossings` and `make slice`. `make plots` draws the datasheet's curves from the recorded runs in doc/data/.
+Runs too long for CI are make targets, recorded in doc/open_runs.rst: `make variant VARIANT=NAME` (the convergence run of hd3, its runs at looser truncation tolerances and the ADC window runs of benches/variants.py), `make response` (the frequency response from 13 tones at once), `make hd3-mismatch CORNER=ss_cold`, `make crossings` and `make slice`. `make plots` draws the datasheet's curves from the recorded runs in doc/data/.
 
-The whole-filter benches tones, hd3, supply and agreement are command benches (`python3 -m measure.running BENCH`) that start the filter from its running state: the supply is up, the floating nodes are held in the operating point, and the integrator outputs sit at the steady state of the stimulus in the ideal ladder of the netlist's capacitors (doc/notes/filter.md section 6). Each window is read by a least-squares fit of DC, the tones (for hd3, every harmonic up to half the clock) and the ladder's natural modes, and is refused when the modes' peak, the residual or the common mode says that it has not settled. The tones window holds a whole period of 5 kHz, and the hd3 window two periods of 10 kHz. In a mismatch sample the tones run stops after one period of 20 kHz and prints only the 20 kHz gain, the one figure that a sample is judged on. The startup bench (`python3 -m measure.startup`) ramps the supply, measures the start-up, runs again with a later overload if the filter has not settled by 75 us, and then overloads the running filter and measures its recovery time and gain in the same run (doc/notes/filter.md sections 13 to 15).
+The whole-filter benches tones, hd3, supply and agreement are command benches (`python3 -m measure.running BENCH`) that start the filter from its running state: the supply is up, the floating nodes are held in the operating point, and the integrator outputs sit at the steady state of the stimulus in the ideal ladder of the netlist's capacitors (doc/notes/filter.md section 6). Each window is read by a least-squares fit of DC, the tones (for hd3, every harmonic up to half the clock) and the ladder's natural modes, and is refused when the modes' peak, the residual or the common mode says that it has not settled. The tones window holds a whole period of 5 kHz, and the hd3 window two periods of 10 kHz. At a corner the tones run goes on past its window: the tones stop, an overload drives the running filter, and the run measures the recovery time and the gain after it (measure/overload.py). In a mismatch sample the tones run stops after one period of 20 kHz and prints only the 20 kHz gain, the one figure that a sample is judged on. The startup bench (`python3 -m measure.startup`) ramps the supply and measures the start-up to 60.9 us, and runs again to 225 us if the filter has not settled by then (doc/notes/filter.md sections 13 to 16).
 
 The model of errors and noise (model/, doc/notes/model.md) is the command bench `model`: it simulates each OTA and a MIM unit at the corner, reads the capacitors, phases and polarities from the netlist that sign-off gives it, so that the extraction of integ3 counts, and prints the gains, HD3 with its attribution to each OTA, and the in-band noise estimate. The bench `agreement` runs one 20 kHz tone through the whole filter beside the model at the same corner. The datasheet is doc/datasheet.md.
 

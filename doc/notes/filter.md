@@ -101,3 +101,25 @@ The table gives the startup runs at tt (07:15 to 07:41 UTC on 2026-12-25) and ss
 | vcm_step_mv, vbcm_step_mv, vbn_step_mv | 5.70, 3.06, 0.19 | 10.97, 2.79, 0.25 | mV |
 
 The transistors recover in the same period as the ideal ladder, so what is left after the ring-down of the ladder's own modes lies within the 1 mV band.
+
+## 16 The overload in the tones run
+
+The startup run carried the overload and its recovery, 147 of its 195 periods, and it started 22nd of the 25 whole-filter runs, because sign-off starts runs in the order of the locked rows. With every core busy it took 16 to 19 minutes and ended last, so it set the tail of the sign-off (doc/simulation_time.rst section 7).
+
+The overload now follows the tones window in the tones run at each corner, the first four runs to start. At period 148, as the window ends, a pulse gates the three tones off in 1 ns (two B sources, benches/tones.sp), and the overload and the 20 kHz tone after it follow as they did in the startup run. Before that instant every source after the tones is zero, so the filter sees the same input in the window as before. The recovery is judged against the ideal ladder's steady response to the 20 kHz tone, and the ideal ladder's own recovery starts from the steady state of the three tones. A mismatch sample stops after 52 periods, before the overload, and a corner run lasts 295 periods. A failure of the overload's windows is printed and leaves the tones' figures, so the overload rows then get no figure and fail (measure/overload.py, measure/test_overload.py). The startup run now ends at 60.9 us, 1.28 times the slowest start-up of 47.7 us (ss_cold), and a filter not settled by then runs again to 225 us.
+
+The table compares the tones run at tt with the overload (`signoff sim signoff/morel_ladder.toml tones --corner tt --samples 0`, 10:47 to 11:17 UTC on 2026-12-25, trtol 14, a machine that eight other runs shared) with the tones run at trtol 14 of the same hour and the startup run at tt of section 15.
+
+| Figure | Before | After | Unit |
+|---|---|---|---|
+| gain_5k_db, gain_20k_db, atten_40k_db | 0.0029, -3.0112, 18.054 | 0.0029, -3.0112, 18.054 | dB |
+| recovery_periods, recovery_ideal_periods | 84, 84 | 84, 84 | periods |
+| recovery_gain_delta_db (gain_20k_delta_db before) | 0.0026 | 0.0026 | dB |
+| vcm_step_mv, vbcm_step_mv, vbn_step_mv | 5.70, 3.06, 0.19 | 5.73, 3.06, 0.19 | mV |
+| input_low_mv, input_high_mv | 50, 50 | 50, 50 | mV |
+
+## 17 The trapezoidal rule stopped on the supply ramp
+
+To cut the time points further, the whole-filter benches other than hd3 were run with the trapezoidal rule at trtol 14 in place of gear (a 10-period slice at tt took 18,147 Newton iterations against 22,814 with gear at trtol 14 and 28,108 with gear at trtol 7). In a clean-clone trial of the whole sign-off (12:09 to 12:49 UTC on 2026-12-25), the tones, agreement and supply runs passed with every gain at the corners and the agreement to the last printed digit of gear at trtol 14, the mismatch samples' 20 kHz gains within 0.0013 dB, and the supply current within 0.01 uA. The startup run stopped with "timestep too small" at the node iref 2.4 to 4.7 us into the supply ramp at tt, ss_cold and ff_cold, and the row startup gave no figure at those corners. The node iref holds only the reference's 2 pF pin capacitance and its 100 MOhm beside the bias generator's input, and the trapezoidal rule does not damp what rings there, where gear does. That cause is likely but was not traced further: gear at trtol 14 passed on the same ramp at every corner (the trial of 11:17 UTC).
+
+The startup bench keeps gear, at trtol 14, and the tones, agreement and supply benches, which start from the running state with the supply up, use the trapezoidal rule at trtol 14.
