@@ -7,7 +7,7 @@ morel-ladder simulation time
 
 The whole filter holds about 300 sg13_hv transistors in the schematic and 332 cap_cmim units in the integrator arrays, and every whole-filter bench simulates the extraction of integ3 with its parallel fingers merged (layout/merge_fingers.py). Each run is one ngspice process on one thread. The agreement bench runs the model's block decks beside its transient, two at a time.
 
-Every bench but startup starts from the filter's running state (doc/notes/filter.md section 6): the supply is up at t = 0, the floating nodes are held in the operating point, and the integrator outputs sit at the steady state of the stimulus in the ideal ladder of the netlist's capacitors. A window opens 20 periods later, once the output common mode has settled, and a least-squares fit of DC, the tones (for hd3, every harmonic up to half the clock) and the ladder's natural modes reads it (measure/spectrum.py). The startup bench keeps its 10 us supply ramp, measures the start-up over 75 us, 1.6 times the slowest settling of 47.7 us (ss_cold), and then overloads the running filter and measures its recovery in the same run. A filter that has not settled by 75 us is run again with the overload at 225 us. The table gives each bench's run since the measurement windows of section 7.
+Every bench but startup starts from the filter's running state (doc/notes/filter.md section 6): the supply is up at t = 0, the floating nodes are held in the operating point, and the integrator outputs sit at the steady state of the stimulus in the ideal ladder of the netlist's capacitors. A window opens 20 periods later, once the output common mode has settled, and a least-squares fit of DC, the tones (for hd3, every harmonic up to half the clock) and the ladder's natural modes reads it (measure/spectrum.py). At a corner the tones run goes on past its window into an overload of the running filter and its recovery (doc/notes/filter.md section 16). The startup bench keeps its 10 us supply ramp and measures the start-up to 60.9 us, 1.28 times the slowest settling of 47.7 us (ss_cold), and a filter that has not settled by then is run again to 225 us. The tones, agreement and supply benches integrate by the trapezoidal rule and the startup bench by gear, all four at trtol 14, and the hd3 bench by gear at ngspice's own trtol of 7 (section 8). The table gives each bench's run since the second attempt of section 8.
 
 .. list-table::
    :header-rows: 1
@@ -17,9 +17,9 @@ Every bench but startup starts from the filter's running state (doc/notes/filter
      - Window
      - Simulated
    * - tones, at a corner
-     - 5, 20 and 40 kHz, 0.1 V peak differential each
-     - periods 20 to 147
-     - 231.25 us
+     - 5, 20 and 40 kHz, 0.1 V peak differential each, then from period 148 one 20 kHz cycle from 50 mV to vdd - 50 mV a side, then 20 kHz at 0.1 V
+     - periods 20 to 147, recovery from period 180, gain after the overload over periods 263 to 294
+     - 460.94 us
    * - tones, in a mismatch sample
      - the same
      - periods 20 to 51, 20 kHz gain only
@@ -37,9 +37,9 @@ Every bench but startup starts from the filter's running state (doc/notes/filter
      - 37.5 to 87.5 us
      - 87.5 us
    * - startup
-     - supply ramp, idle to 75 us, one 20 kHz cycle from 50 mV to vdd - 50 mV a side, then 20 kHz at 0.1 V
-     - start-up to 75 us, recovery from period 80, gain over periods 163 to 194
-     - 304.69 us
+     - supply ramp, idle
+     - start-up to 60.9 us, or to 225 us in a second run
+     - 60.94 us
 
 The clock has 2 ns edges, and the ADC's track pulses start 15 ns after the rising edge. The ADC's reset now rises as the clock falls and falls as it rises, where it rose 15 ns after the falling edge before, so its four edges in each period fall on breakpoints that the clock sets anyway.
 
@@ -400,10 +400,18 @@ The table lists the whole sign-off runs made so far, each on this machine's eigh
    * - `bash .ci/run` in a clean clone of bc4a868 with an empty HOME, 03:21 to 04:08 UTC on 2026-12-25
      - 46.9 min (2816 s)
      - alone on the machine, residual limit of the fit 20 uV; the same table as 47b073c; verdict SIGNOFF PASS on both configurations
-
    * - `bash .ci/run` in a clean clone of 5e6f645 with an empty HOME, 08:14 to 09:01 UTC on 2026-12-25
      - 46.5 min (2792 s)
      - alone on the machine, with the measurement windows of section 7 and the loops bench's clocked decks from the running state; verdict SIGNOFF PASS on both configurations
+   * - trial: `bash .ci/run` in a clean clone of the working tree with the overload in the tones run and gear at trtol 14 in the four benches, 11:17 to 12:03 UTC on 2026-12-25
+     - 46.0 min (2757 s)
+     - up to six development runs shared the cores until 11:35, and three slices at 11:50; verdict SIGNOFF PASS on both configurations
+   * - trial: the same with the trapezoidal rule in the four benches, 12:09 to 12:49 UTC on 2026-12-25
+     - 39.5 min (2368 s)
+     - alone on the machine; verdict SIGNOFF FAIL, because the startup run stopped on its supply ramp at three corners (doc/notes/filter.md section 17)
+   * - `bash .ci/run` in a clean clone of d55f5bb with an empty HOME, 13:04 to 13:38 UTC on 2026-12-25
+     - 34.2 min (2054 s)
+     - alone on the machine, with the changes of section 8; verdict SIGNOFF PASS on both configurations
 
 6 Model and loops benches
 =========================
@@ -754,3 +762,170 @@ No looser setting keeps HD3 clearly within the 1 dB of DR9: trtol 14 comes to 0.
 - The layout script makes every kit PCell that the drawing uses in one KLayout run (layout/integ3.py, PCELLS_USED), where it started KLayout once for each of its 22 PCells. `make layout` in a clean build took 84 s before, with eight simulations sharing the machine, and 4.6 s after, with the same geometry, polygon for polygon.
 
 In the CI run of 5e6f645 the build, the unit tests and the drawn integrator's sign-off took 258 s before the filter's rows began. In the two trials of section 8.4 the rows began 59 and 63 s after .ci/run started.
+
+8.4 Figures before and after
+----------------------------
+
+The before figures are those of the CI run of 5e6f645 (section 7), with gear at trtol 7 in every bench and the overload in the startup run, and the after figures those of the clean-clone CI run of d55f5bb (13:04 to 13:38 UTC on 2026-12-25, section 8.5). The tolerances are those of section 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss_cold before
+     - ss_cold after
+     - Within tolerance
+   * - tones.gain_5k_db
+     - 0.0029
+     - 0.0029
+     - 0.0024
+     - 0.0024
+     - yes
+   * - tones.gain_20k_db
+     - -3.0112
+     - -3.0112
+     - -3.0111
+     - -3.0111
+     - yes
+   * - tones.atten_40k_db
+     - 18.054
+     - 18.054
+     - 18.053
+     - 18.053
+     - yes
+   * - tones.gain_20k_db, 8 mismatch samples at tt
+     - -3.0164 to -3.0058
+     - -3.0154 to -3.0058
+     -
+     -
+     - yes; the samples moved by up to 0.0013 dB between gear and the trapezoidal rule, both at trtol 14 (trials of 11:17 and 12:09)
+   * - hd3.hd3_dbc, hd3.hd3_v2_dbc
+     - -105.01, -100.89
+     - -105.01, -100.89
+     - -101.79, -110.45
+     - -101.79, -110.45
+     - yes, the same run
+   * - supply.idd_ua
+     - 256.8
+     - 256.82
+     - not run
+     - not run
+     - yes
+   * - startup.settle_us
+     - 41.401
+     - 41.401
+     - 47.651
+     - 47.651
+     - yes
+   * - agreement.gain_20k_delta_db
+     - 0.0014
+     - 0.0014
+     - 0.0012
+     - 0.0012
+     - yes
+   * - recovery_periods (startup before, tones after)
+     - 84
+     - 84
+     - 83
+     - 83
+     - yes
+   * - gain after the overload against the ideal ladder (startup.gain_20k_delta_db before, tones.recovery_gain_delta_db after)
+     - 0.0026
+     - 0.0026
+     - 0.0025
+     - 0.0025
+     - yes
+   * - vcm, vbcm and vbn steps from the overload's start
+     - 5.70, 3.06, 0.19 mV
+     - 5.71, 3.06, 0.19 mV
+     - 10.97, 2.79, 0.25 mV
+     - 11.04, 2.78, 0.25 mV
+     - recorded; the overload now starts from the tones' steady state, not from idle
+
+Every other row of the specification table, at every corner, reads as in the CI run of 5e6f645 to its last printed digit, and at ss_hot and ff_cold the reference steps after the overload moved by at most 0.07 mV.
+
+8.5 The sign-off run
+--------------------
+
+The clean-clone CI run of d55f5bb (`bash .ci/run` with ../shared beside it, an empty HOME and CI=true, alone on the machine) ran from 13:04:31 to 13:38:45 UTC on 2026-12-25, 34.2 minutes (2054 s), and ended SIGNOFF PASS on both configurations. The build and the unit tests took 42 s, the filter's rows 1821 s (13:05:13 to 13:35:32), beside which the drawn integrator's sign-off ran, and the three planted faults 192 s. The twelve tones runs started first, the four corner runs ending 18.7 to 19.9 minutes later, and the rows ended with the short block benches, so the tail is now the work itself: 241.9 run-minutes over eight cores is 30.2 minutes. The table gives each whole-filter bench from the sign-off's own logs (ngspice's rusage in each run.log and the files' times), against the CI run of 5e6f645.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Periods a run
+     - Time points, all runs
+     - Newton iterations, all runs
+     - Run-minutes, 5e6f645
+     - Run-minutes, d55f5bb
+   * - tones
+     - 4 corners, 8 samples
+     - 295 and 52
+     - 789,943
+     - 2,946,022
+     - 78.7
+     - 106.3
+   * - hd3
+     - 4
+     - 148
+     - 538,144
+     - 1,844,838
+     - 58.2
+     - 67.4
+   * - agreement, with its model
+     - 4
+     - 52
+     - 100,616
+     - 375,160
+     - 21.1
+     - 18.7
+   * - supply
+     - 1
+     - 56
+     - 27,181
+     - 100,518
+     - 4.4
+     - 3.8
+   * - startup, with the overload before
+     - 4
+     - 39 (195 before)
+     - 99,037
+     - 350,230
+     - 69.4
+     - 14.0
+   * - model
+     - 4
+     -
+     -
+     -
+     - 7.3
+     - 7.9
+   * - loops
+     - 20
+     -
+     -
+     -
+     - 19.2
+     - 21.5
+   * - all of these
+     -
+     -
+     -
+     - 5,616,768
+     - 258.3
+     - 239.6
+
+A tones run at a corner took 548,695 Newton iterations at tt (295 periods, 1,860 a period), a sample 94,250 (52 periods, 1,813 a period), and an hd3 run 460,737 (148 periods, 3,113 a period, gear at trtol 7).
+
+The machine itself runs at different speeds at different hours. The same 10-period slice took 57.4 s alone at 12:06 UTC, 58.8 s at 10:18, and 57.7 to 74.9 s (65.9 s on average) when eight copies ran at once at 12:07, 2.34 ms an iteration. The runs of d55f5bb took 2.17 ms an iteration in the tones runs and 2.19 ms in the hd3 runs, the trials of 11:17 and 12:09 2.3 to 2.7 ms, and the tones runs of 5e6f645 about 1.66 ms, estimated from their run-minutes and the iterations a period of the same deck at trtol 7 (2,811 in the slice). The same work at the speed of 08:14 would take about three quarters of the time; that is an estimate, not a run, and the figure of record is 34.2 minutes.
+
+The run of 34.2 minutes misses the specification's aim of 30 minutes, so ci_time stays in signoff/pending. This is the second recorded attempt of the issue on the sign-off's time (the first, 44.0 minutes, section 4). The levers left, largest first:
+
+- Every run but startup opens its window 20 periods after t = 0, because the output common mode starts at vdd/2 and settles to the CMFBs' balance 5 to 10 mV away (doc/notes/filter.md section 11). With each CMFB's reference at its OTA's balance point (review finding M2 of the next issue), the common mode would start within 2 mV of where it settles, and a window could open sooner; the 20 periods are 420 of the 2,608 periods of the whole-filter runs.
+- The hd3 runs take a third of the whole-filter iterations at gear and trtol 7. trtol 14 and the trapezoidal rule came within 1.03 and 1.49 dB of the convergence run (section 8.2); on a design whose HD3 is mended, the convergence run may allow one of them.
+- The ADC's own three breakpoints a period each restart the step (section 8.1).
+
+The same sign-off on two cores would take about 242 run-minutes of rows, the faults (four model runs of two processes each and two block benches, about 25 core-minutes), the drawn integrator's sign-off (about 16 core-minutes) and the build and unit tests (about 2), about 285 core-minutes, so about 140 minutes on two cores, which is over CI's 120 minutes.

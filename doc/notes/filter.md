@@ -118,6 +118,8 @@ The table compares the tones run at tt with the overload (`signoff sim signoff/m
 | vcm_step_mv, vbcm_step_mv, vbn_step_mv | 5.70, 3.06, 0.19 | 5.73, 3.06, 0.19 | mV |
 | input_low_mv, input_high_mv | 50, 50 | 50, 50 | mV |
 
+The clean-clone CI run of d55f5bb, whose tones runs integrate by the trapezoidal rule at trtol 14, read the recovery figures of the startup runs of the CI run of 5e6f645 again at all four corners, apart from the reference steps, which moved by at most 0.07 mV (doc/simulation_time.rst section 8.4).
+
 ## 17 The trapezoidal rule stopped on the supply ramp
 
 To cut the time points further, the whole-filter benches other than hd3 were run with the trapezoidal rule at trtol 14 in place of gear (a 10-period slice at tt took 18,147 Newton iterations against 22,814 with gear at trtol 14 and 28,108 with gear at trtol 7). In a clean-clone trial of the whole sign-off (12:09 to 12:49 UTC on 2026-12-25), the tones, agreement and supply runs passed with every gain at the corners and the agreement to the last printed digit of gear at trtol 14, the mismatch samples' 20 kHz gains within 0.0013 dB, and the supply current within 0.01 uA. The startup run stopped with "timestep too small" at the node iref 2.4 to 4.7 us into the supply ramp at tt, ss_cold and ff_cold, and the row startup gave no figure at those corners. The node iref holds only the reference's 2 pF pin capacitance and its 100 MOhm beside the bias generator's input, and the trapezoidal rule does not damp what rings there, where gear does. That cause is likely but was not traced further: gear at trtol 14 passed on the same ramp at every corner (the trial of 11:17 UTC).
