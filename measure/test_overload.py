@@ -74,8 +74,8 @@ def test_missing_references_fail(tmp_path):
 class OverloadRunner:
     """Writes the ideal ladder's answer to the tones deck's stimulus, with an added error."""
 
-    def __init__(self, model, error=None):
-        self.model, self.error = model, error
+    def __init__(self, model, error=None, common_error=None):
+        self.model, self.error, self.common_error = model, error, common_error
         self.deck = None
 
     def run(self, folder, deck):
@@ -92,9 +92,11 @@ class OverloadRunner:
         differential = ideal[index]
         if self.error:
             differential = differential + self.error(time, (start + overload.OVERLOAD_PERIODS) / FCLK)
-        common = np.full_like(time, VDD / 2)
-        write_columns(folder / "tones.dat", time, [common + differential / 2, common - differential / 2, common])
-        write_columns(folder / "references.dat", time, [common, np.full_like(time, 0.8), np.full_like(time, 0.82)])
+        vcm = np.full_like(time, VDD / 2)
+        common = vcm + (self.common_error(time, (start + overload.OVERLOAD_PERIODS) / FCLK)
+                        if self.common_error else 0.0)
+        write_columns(folder / "tones.dat", time, [common + differential / 2, common - differential / 2, vcm])
+        write_columns(folder / "references.dat", time, [vcm, np.full_like(time, 0.8), np.full_like(time, 0.82)])
         swing = VDD / 2 - 0.05
         inside = (time >= begin) & (time <= begin + overload.OVERLOAD_PERIODS / FCLK)
         side = np.where(inside, swing * np.sin(2 * np.pi * 20e3 * (time - begin)), 0.0)
@@ -108,8 +110,8 @@ def tones_run(tmp_path, monkeypatch):
     header, netlist = corner_inputs(tmp_path, monkeypatch)
     model = running.ideal_ladder(netlist, FCLK)
 
-    def run(error=None):
-        runner = OverloadRunner(model, error)
+    def run(error=None, common_error=None):
+        runner = OverloadRunner(model, error, common_error)
         return running.run("tones", header, netlist, tmp_path, FCLK, runner, vdd=VDD), runner
     run.model = model
     return run
@@ -149,6 +151,27 @@ def test_ringing_in_the_gain_window_is_refused_and_the_tones_kept(tones_run, cap
     assert "natural modes" in capsys.readouterr().err
     assert "recovery_gain_delta_db" not in figures and "recovery_periods" not in figures
     assert "gain_20k_db" in figures
+
+
+def test_common_mode_off_vcm_in_the_gain_window_is_refused(tones_run, capsys):
+    # the output common mode 25 mV from vcm from the overload's end, against the 20 mV limit
+    figures, _ = tones_run(common_error=lambda time, end: np.where(time >= end, 25e-3, 0.0))
+    assert "output CM" in capsys.readouterr().err
+    assert "recovery_gain_delta_db" not in figures
+    assert "gain_20k_db" in figures
+
+
+# A listed miss (signoff/pending, overload_gain_window): over 32 samples the
+# fit's DC and modes take up most of a slow tone that is not fitted.
+@pytest.mark.xfail(strict=True, reason="listed miss: 1 mV at 7 kHz after the overload leaves 2.7 uV of "
+                   "residual against 20 uV and moves the gain by 0.0195 dB")
+def test_tone_outside_the_fit_in_the_gain_window_is_refused(tones_run, capsys):
+    # 1 mV at 7 kHz from the overload's end, neither a fitted tone nor a mode of the ladder
+    def hum(time, end):
+        return np.where(time >= end, 1e-3 * np.sin(2 * np.pi * 7e3 * (time - end)), 0.0)
+    figures, _ = tones_run(hum)
+    assert "differential residual" in capsys.readouterr().err
+    assert "recovery_gain_delta_db" not in figures
 
 
 def test_mismatch_sample_stops_before_the_overload(tones_run, monkeypatch):

@@ -128,6 +128,7 @@ The table names what is not met, as signoff/pending holds it.
 | Loops of integ2 in a mismatch sample | a mismatch sample measures integ3 alone, because the pin of integ2's operating point does not follow the sample (doc/open_runs.rst section 5) |
 | Wide-line spacing in the kit's DRC deck | the deck misses two cases of the wide-line rules on the project's test cases; the project's own rule script stands in on integ3 |
 | CI time | a clean-clone CI run takes 34.2 minutes on eight cores (CI 13:04), against the 30-minute aim |
+| Gain window after the overload | 1 mV at 3 or 7 kHz, neither fitted nor a mode of the ladder, passes the 32-sample window and moves the gain by up to 0.02 dB (doc/notes/filter.md section 16) |
 | Noise, stretch | 84.4 uVrms against the stretch of 50 uVrms; printed, gates nothing |
 
 The kit's MIM model has no voltage coefficient, so capacitor distortion is not simulated. Charge injection and clock feedthrough are in the transistor runs but not in the model. The noise is an estimate from the model, because ngspice has no periodic noise analysis.

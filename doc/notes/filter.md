@@ -118,6 +118,8 @@ The table compares the tones run at tt with the overload (`signoff sim signoff/m
 | vcm_step_mv, vbcm_step_mv, vbn_step_mv | 5.70, 3.06, 0.19 | 5.73, 3.06, 0.19 | mV |
 | input_low_mv, input_high_mv | 50, 50 | 50, 50 | mV |
 
+A written waveform through `running.run("tones")` found what the 32-sample gain window after the overload lets through, which it did in the startup run as well: 1 mV at 7 kHz or 3 kHz from the overload's end, neither a fitted tone nor a mode of the ladder, leaves 2.7 and 4.0 uV of residual against the 20 uV limit and 2.5 and 0.5 mV in the fitted modes against 5 mV, and moves the gain by 0.0195 and 0.0179 dB, within the row's 0.05 dB. recovery_periods reads 87 and 74, within 107, because 1 mV sits at the edge of its band. At 5 mV the modes exceed their limit and the window is refused. A window over more of the 115 periods would meet the ladder's ring-down, which the 5 mV limit on the modes refuses, and a tighter residual limit has not been weighed against the runs; the case stands in signoff/pending as overload_gain_window and in measure/test_overload.py as a listed miss.
+
 The clean-clone CI run of d55f5bb, whose tones runs integrate by the trapezoidal rule at trtol 14, read the recovery figures of the startup runs of the CI run of 5e6f645 again at all four corners, apart from the reference steps, which moved by at most 0.07 mV (doc/simulation_time.rst section 8.4).
 
 ## 17 The trapezoidal rule stopped on the supply ramp
