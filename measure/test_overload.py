@@ -161,6 +161,15 @@ def test_common_mode_off_vcm_in_the_gain_window_is_refused(tones_run, capsys):
     assert "gain_20k_db" in figures
 
 
+def test_fast_tone_outside_the_fit_in_the_gain_window_is_refused(tones_run, capsys):
+    # 0.1 mV at 130 kHz from the overload's end leaves about 70 uV rms of residual, against 20 uV
+    def tone(time, end):
+        return np.where(time >= end, 1e-4 * np.sin(2 * np.pi * 130e3 * (time - end)), 0.0)
+    figures, _ = tones_run(tone)
+    assert "differential residual" in capsys.readouterr().err
+    assert "recovery_gain_delta_db" not in figures
+
+
 # A listed miss (signoff/pending, overload_gain_window): over 32 samples the
 # fit's DC and modes take up most of a slow tone that is not fitted.
 @pytest.mark.xfail(strict=True, reason="listed miss: 1 mV at 7 kHz after the overload leaves 2.7 uV of "
