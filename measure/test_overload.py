@@ -161,13 +161,18 @@ def test_common_mode_off_vcm_in_the_gain_window_is_refused(tones_run, capsys):
     assert "gain_20k_db" in figures
 
 
-def test_fast_tone_outside_the_fit_in_the_gain_window_is_refused(tones_run, capsys):
-    # 0.1 mV at 130 kHz from the overload's end leaves about 70 uV rms of residual, against 20 uV
+def check_tone_refused(tones_run, capsys, frequency, peak):
+    """A tone of `peak` V at `frequency` from the overload's end, refused by the gain window's residual."""
     def tone(time, end):
-        return np.where(time >= end, 1e-4 * np.sin(2 * np.pi * 130e3 * (time - end)), 0.0)
+        return np.where(time >= end, peak * np.sin(2 * np.pi * frequency * (time - end)), 0.0)
     figures, _ = tones_run(tone)
     assert "differential residual" in capsys.readouterr().err
     assert "recovery_gain_delta_db" not in figures
+
+
+def test_fast_tone_outside_the_fit_in_the_gain_window_is_refused(tones_run, capsys):
+    # 0.1 mV at 130 kHz leaves about 70 uV rms of residual, against 20 uV
+    check_tone_refused(tones_run, capsys, 130e3, 1e-4)
 
 
 # A listed miss (signoff/pending, overload_gain_window): over 32 samples the
@@ -175,12 +180,8 @@ def test_fast_tone_outside_the_fit_in_the_gain_window_is_refused(tones_run, caps
 @pytest.mark.xfail(strict=True, reason="listed miss: 1 mV at 7 kHz after the overload leaves 2.7 uV of "
                    "residual against 20 uV and moves the gain by 0.0195 dB")
 def test_tone_outside_the_fit_in_the_gain_window_is_refused(tones_run, capsys):
-    # 1 mV at 7 kHz from the overload's end, neither a fitted tone nor a mode of the ladder
-    def hum(time, end):
-        return np.where(time >= end, 1e-3 * np.sin(2 * np.pi * 7e3 * (time - end)), 0.0)
-    figures, _ = tones_run(hum)
-    assert "differential residual" in capsys.readouterr().err
-    assert "recovery_gain_delta_db" not in figures
+    # 1 mV at 7 kHz, neither a fitted tone nor a mode of the ladder
+    check_tone_refused(tones_run, capsys, 7e3, 1e-3)
 
 
 def test_mismatch_sample_stops_before_the_overload(tones_run, monkeypatch):
