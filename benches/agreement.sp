@@ -21,9 +21,9 @@ vinn tonen vss dc {vcm_in} sin({vcm_in} -0.05 20k)
 rsp tonep inp {rsrc}
 rsn tonen inn {rsrc}
 
-* trapezoidal rule at twice ngspice's trtol, which keeps the 20 kHz gain of
-* gear at trtol 7 (doc/simulation_time.rst section 8)
-.option method=trap reltol=1e-4 trtol=14
+* trapezoidal rule at trtol 20, which keeps the 20 kHz gain of gear at
+* trtol 7 (doc/simulation_time.rst sections 8 and 9)
+.option method=trap reltol=1e-4 trtol=20
 .control
 set num_threads=1
 

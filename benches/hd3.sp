@@ -21,9 +21,9 @@ vinn tonen vss dc {vcm_in} sin({vcm_in} -0.5 10k)
 rsp tonep inp {rsrc}
 rsn tonen inn {rsrc}
 
-* gear at ngspice's own trtol, the only setting tried that the convergence
-* run of DR9 holds within 1 dB (doc/simulation_time.rst section 8)
-.option method=gear reltol=1e-4
+* gear at trtol 10, which the convergence run of DR9 holds within 1 dB at tt
+* and ss_cold, where trtol 14 missed it (doc/simulation_time.rst section 9)
+.option method=gear reltol=1e-4 trtol=10
 .control
 set num_threads=1
 

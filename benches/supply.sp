@@ -21,9 +21,9 @@ vinn srcn vss {vcm_in}
 rsp srcp inp {rsrc}
 rsn srcn inn {rsrc}
 
-* trapezoidal rule at twice ngspice's trtol, which keeps the current of gear
-* at trtol 7 (doc/simulation_time.rst section 8)
-.option method=trap reltol=1e-4 trtol=14
+* trapezoidal rule at trtol 20, which keeps the current of gear at trtol 7
+* (doc/simulation_time.rst sections 8 and 9)
+.option method=trap reltol=1e-4 trtol=20
 .csparam supply = {vdd}
 
 .control

@@ -49,9 +49,9 @@ vtonen tonen ovn2 sin(0 -0.05 20k {overload_end})
 rsp tonep inp {rsrc}
 rsn tonen inn {rsrc}
 
-* trapezoidal rule at twice ngspice's trtol, which keeps every gain of gear
-* at trtol 7 (doc/simulation_time.rst section 8)
-.option method=trap reltol=1e-4 trtol=14
+* trapezoidal rule at trtol 20, which keeps every gain of gear at trtol 7
+* (doc/simulation_time.rst sections 8 and 9)
+.option method=trap reltol=1e-4 trtol=20
 .control
 set num_threads=1
 

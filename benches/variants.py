@@ -82,14 +82,15 @@ RUNNING = "python3 -m measure.running {bench} --deck {deck}"
 
 # name: bench, command, deck edits, stimulus edits
 VARIANTS = {
-    # full amplitude at a tenth of the tolerance and half the step
-    "convergence_hd3": ("hd3", RUNNING, [(r"reltol=1e-4", "reltol=1e-5"), *FINER_STEP], []),
-    # the truncation tolerance of the other whole-filter benches, and twice that,
-    # against the convergence run (doc/simulation_time.rst section 8)
-    "trtol14_hd3": ("hd3", RUNNING, [(r"reltol=1e-4$", "reltol=1e-4 trtol=14")], []),
-    "trtol20_hd3": ("hd3", RUNNING, [(r"reltol=1e-4$", "reltol=1e-4 trtol=20")], []),
-    # the trapezoidal rule of the tones bench at the hd3 bench's trtol
-    "trap_hd3": ("hd3", RUNNING, [(r"method=gear reltol=1e-4$", "method=trap reltol=1e-4")], []),
+    # full amplitude at a tenth of the tolerance, ngspice's own trtol of 7 and half the step
+    "convergence_hd3": ("hd3", RUNNING, [(r"reltol=1e-4 trtol=10$", "reltol=1e-5"), *FINER_STEP], []),
+    # looser and tighter truncation tolerances against the convergence run
+    # (doc/simulation_time.rst sections 8 and 9)
+    "trtol7_hd3": ("hd3", RUNNING, [(r"reltol=1e-4 trtol=10$", "reltol=1e-4")], []),
+    "trtol14_hd3": ("hd3", RUNNING, [(r"trtol=10$", "trtol=14")], []),
+    "trtol20_hd3": ("hd3", RUNNING, [(r"trtol=10$", "trtol=20")], []),
+    # the trapezoidal rule at ngspice's own trtol
+    "trap_hd3": ("hd3", RUNNING, [(r"method=gear reltol=1e-4 trtol=10$", "method=trap reltol=1e-4")], []),
     # ADC tracking from 12 ns after the rising edge, as soon as p2 has fallen at ss_hot
     "adc_early_tones": ("tones", RUNNING, [], ADC_EARLY),
     "adc_early_hd3": ("hd3", RUNNING, [], ADC_EARLY),

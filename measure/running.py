@@ -22,7 +22,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from measure import overload, spectrum
+from measure import overload, parallel, spectrum
 from measure.loops import ROOT, VALUE_PATTERN, Runner, SimulationError, check_start, environment_path
 from measure.spectrum import MeasureError
 from model import ladder
@@ -100,6 +100,16 @@ def in_sample():
     return bool(os.environ.get("SIGNOFF_SEED", "").strip())
 
 
+def corner_netlist(netlist, folder):
+    """The cells that a run simulates: at a corner with identical parallel
+    transistors merged (measure/parallel.py), in a mismatch sample as given."""
+    if in_sample():
+        return netlist
+    path, saved = parallel.write(netlist, folder)
+    print(f"running: {saved} parallel transistors simulated within their sets", file=sys.stderr)
+    return path
+
+
 # a dropped hold or a transient operating point fails the run
 check_log = check_start
 
@@ -124,7 +134,8 @@ def run(name, header, netlist, folder, fclk, runner=None, deck=None, vdd=None):
     bench = BENCHES[name]
     model = ideal_ladder(netlist, fclk)
     states = model.held_states(bench.tones, fclk)
-    deck = deck_text(Path(deck) if deck else ROOT / bench.deck, header, netlist, state_lines(states))
+    deck = deck_text(Path(deck) if deck else ROOT / bench.deck, header, corner_netlist(netlist, folder / name),
+                     state_lines(states))
     window = spectrum.SAMPLE_WINDOWS.get(name) if in_sample() else None
     if bench.overload:
         # the overload starts as the window of a corner run ends

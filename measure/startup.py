@@ -71,6 +71,7 @@ def startup_figures(folder, fclk, vdd, periods):
 
 def run(header, netlist, folder, fclk, vdd, runner=None):
     runner = runner or Runner(workers=1)
+    netlist = running.corner_netlist(netlist, folder)
     for periods in RUN_PERIODS:
         text = runner.run(folder, deck_for(periods, header, netlist, fclk))
         running.check_log(text, "startup")
