@@ -20,9 +20,9 @@ vinn tonen vss {vcm_in}
 rsp tonep inp {rsrc}
 rsn tonen inn {rsrc}
 
-* gear at trtol 20, which keeps the settling time of trtol 7; the
-* trapezoidal rule stopped on the supply ramp (doc/notes/filter.md section 17)
-.option method=gear reltol=1e-4 trtol=20
+* gear at twice ngspice's trtol; the trapezoidal rule stopped on the supply
+* ramp (doc/notes/filter.md section 17)
+.option method=gear reltol=1e-4 trtol=14
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.vcm)

@@ -5,9 +5,9 @@ morel-ladder simulation time
 1 Whole-filter benches
 ======================
 
-The whole filter holds about 300 sg13_hv transistors in the schematic and 332 cap_cmim units in the integrator arrays, and every whole-filter bench simulates the extraction of integ3 with its parallel fingers merged (layout/merge_fingers.py). Each run is one ngspice process on one thread. The agreement bench runs the model's block decks beside its transient, two at a time.
+The whole filter holds about 300 sg13_hv transistors in the schematic and 332 cap_cmim units in the integrator arrays, and every whole-filter bench simulates the extraction of integ3 with its parallel fingers merged (layout/merge_fingers.py). At a corner, each set of identical transistors in parallel within a cell, the unit sources of ota_fc and a pair in the bias generator, is simulated as one device with m (measure/parallel.py), 23 devices fewer; a mismatch sample simulates every device, since each draws its own mismatch (section 9). Each run is one ngspice process on one thread. The agreement bench runs the model's block decks beside its transient, two at a time.
 
-Every bench but startup starts from the filter's running state (doc/notes/filter.md section 6): the supply is up at t = 0, the floating nodes are held in the operating point, and the integrator outputs sit at the steady state of the stimulus in the ideal ladder of the netlist's capacitors. A window opens 20 periods later, once the output common mode has settled, and a least-squares fit of DC, the tones (for hd3, every harmonic up to half the clock) and the ladder's natural modes reads it (measure/spectrum.py). At a corner the tones run goes on past its window into an overload of the running filter and its recovery (doc/notes/filter.md section 16). The startup bench keeps its 10 us supply ramp and measures the start-up to 60.9 us, 1.28 times the slowest settling of 47.7 us (ss_cold), and a filter that has not settled by then is run again to 225 us. The tones, agreement and supply benches integrate by the trapezoidal rule and the startup bench by gear, all four at trtol 14, and the hd3 bench by gear at ngspice's own trtol of 7 (section 8). The table gives each bench's run since the second attempt of section 8.
+Every bench but startup starts from the filter's running state (doc/notes/filter.md section 6): the supply is up at t = 0, the floating nodes are held in the operating point, and the integrator outputs sit at the steady state of the stimulus in the ideal ladder of the netlist's capacitors. A window opens 20 periods later, once the output common mode has settled, and a least-squares fit of DC, the tones (for hd3, every harmonic up to half the clock) and the ladder's natural modes reads it (measure/spectrum.py). At a corner the tones run goes on past its window into an overload of the running filter and its recovery (doc/notes/filter.md section 16). The startup bench keeps its 10 us supply ramp and measures the start-up to 60.9 us, 1.28 times the slowest settling of 47.7 us (ss_cold), and a filter that has not settled by then is run again to 225 us. The tones, agreement and supply benches integrate by the trapezoidal rule and the startup bench by gear, all four at trtol 20, and the hd3 bench by gear at trtol 10 (sections 8 and 9). The table gives each bench's run since the second attempt of section 8.
 
 .. list-table::
    :header-rows: 1
@@ -929,3 +929,95 @@ The run of 34.2 minutes misses the specification's aim of 30 minutes, so ci_time
 - The ADC's own three breakpoints a period each restart the step (section 8.1).
 
 The same sign-off on two cores would take about 242 run-minutes of rows, the faults (four model runs of two processes each and two block benches, about 25 core-minutes), the drawn integrator's sign-off (about 16 core-minutes) and the build and unit tests (about 2), about 285 core-minutes, so about 140 minutes on two cores, which is over CI's 120 minutes.
+
+9 Third attempt
+===============
+
+This attempt cut the work of every run that the sign-off makes, and left every bench's stimulus, window and periods as they were. Every row, corner, mismatch sample and planted fault of before is still in the sign-off.
+
+9.1 What was tried
+------------------
+
+Each lever was first run on a 10-period slice at tt from the running state (the agreement deck, trapezoidal rule at trtol 14, and the hd3 deck, gear at trtol 7, each with its transient cut to 15.625 us and run through measure/running.py in a copy of the project, 14:28 to 14:32 UTC on 2026-12-25, up to seven at once). Time points and Newton iterations do not depend on what shares the machine; CPU times do, so the slices compared by time ran side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice
+     - Time points
+     - Iterations
+     - Kept
+   * - agreement deck, trapezoidal rule at trtol 14
+     - 4,833
+     - 18,006
+     -
+   * - the same, the ADC's track and reset taken from p1 and p2
+     - 4,635
+     - 18,265
+     - no
+   * - the same at trtol 20
+     - 4,083
+     - 15,810
+     - yes
+   * - the same at trtol 20, the ADC from p1 and p2
+     - 3,933
+     - 16,372
+     - no
+   * - hd3 deck, gear at trtol 7
+     - 8,879
+     - 30,384
+     -
+   * - the same, the ADC from p1 and p2
+     - 8,458
+     - 29,731
+     - no
+   * - the same at trtol 10
+     - 7,873
+     - 27,264
+     - yes
+
+- **The ADC's own breakpoints.** B sources copied the filter's phases onto the ADC's switches (track as the lower of p1 and the clock, so that it still opens as the clock falls, and reset as p2), so that the ADC's pulses set no breakpoints of their own. That removed 4% of the time points but no Newton iterations: the switches then move on the filter's own edges, which already take the small steps. It was not kept, and the ADC keeps its pulse sources.
+- **Identical transistors in parallel.** The unit sources of ota_fc (six in its tail and four in each PMOS source) and a pair in the bias generator are identical devices on the same nets. At a corner, measure/running.py and measure/startup.py hand ngspice a copy of the cells in which each such set is one device with m (measure/parallel.py), which the kit's subcircuit passes to the model as its multiplier: 23 of about 310 devices fewer, the same circuit to the simulator (measure/test_parallel.py compares six unit sources with their merged line in ngspice, in current and in AC admittance). A mismatch sample simulates every device, since each draws its own mismatch. Three slices of each, side by side (14:31 UTC), took 30.20 to 31.09 s and 28.04 to 29.95 s of transient time, 5.8% less on average, with the iterations within 0.3%.
+- **trtol.** The tones, agreement and supply benches read gains and a current, and trtol 20 cut the slice's iterations by 12% against trtol 14. The hd3 bench keeps gear, and trtol 10 cut its slice's iterations by 10%; section 9.2 holds it against the convergence run.
+- **The clocked decks of the loops and model benches** took about three quarters of those benches' CPU time, and each agreement run and the model fault run the model again. By the trapezoidal rule at trtol 20 the clocked deck of integ3 took 40% fewer iterations than gear at trtol 7, and moved no sampled state by more than 0.2 mV (doc/notes/loops.md section 3).
+
+9.2 hd3 against the convergence run
+-----------------------------------
+
+The hd3 bench was run at tt and ss_cold with the merged transistors at trtol 7 and at trtol 10, each in its own copy of the project (`signoff sim signoff/morel_ladder.toml hd3 --corner C --samples 0`, 14:34 to 14:51 UTC on 2026-12-25, eight runs at once on the eight cores). The table gives HD3 at the output and at V2, in dBc, against the convergence run of DR9 (section 8.2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - tt, output
+     - tt, V2
+     - ss_cold, output
+     - ss_cold, V2
+     - Largest distance from the convergence run
+   * - convergence run (section 8.2)
+     - -104.67
+     - -100.77
+     - -101.22
+     - -109.98
+     -
+   * - gear at trtol 7, before (CI of d55f5bb)
+     - -105.01
+     - -100.89
+     - -101.79
+     - -110.45
+     - 0.57 dB
+   * - gear at trtol 7, merged transistors
+     - -104.91
+     - -101.03
+     - -101.83
+     - -110.44
+     - 0.61 dB
+   * - gear at trtol 10, merged transistors, the sign-off's setting
+     - -105.18
+     - -100.96
+     - -102.06
+     - -109.91
+     - 0.84 dB (ss_cold, output)
+
+trtol 10 holds every figure within the 1 dB of DR9, where trtol 14 came to 1.03 dB (section 8.2), and moves none by more than 0.54 dB from the sign-off's figures before. The hd3 run at trtol 10 took 769 and 791 s of CPU at tt and ss_cold against 869 and 868 s at trtol 7, both merged. The merged transistors alone moved HD3 by at most 0.14 dB, which is the size of the simulator's own spread at this level (section 3).

@@ -724,9 +724,9 @@ def clocked_deck(bench, dut):
     lines += ["", "* running state at t = 0", *running_state_lines(bench, dut)]
     stop = SETTLE_PERIODS / bench.fclk + 20e-9
     nets = state_nets(bench, dut)
-    # trapezoidal rule at trtol 20, which moves no state by more than 0.2 mV
-    # (doc/notes/loops.md section 3)
-    lines += ["", ".option method=trap reltol=1e-4 trtol=20", "", ".control", "set num_threads=1", "",
+    # gear at trtol 20, which moves no state by more than 0.06 mV; the
+    # trapezoidal rule stopped at ff_cold (doc/notes/loops.md section 3)
+    lines += ["", ".option method=gear reltol=1e-4 trtol=20", "", ".control", "set num_threads=1", "",
               "* levels of the running state from a first operating point", *start_reads(dut, vbcm), "",
               "save " + " ".join(f"v({net})" for net in nets),
               f"tran 2n {stop:.6g} 0 10n",

@@ -126,4 +126,4 @@ The clean-clone CI run of d55f5bb, whose tones runs integrate by the trapezoidal
 
 To cut the time points further, the whole-filter benches other than hd3 were run with the trapezoidal rule at trtol 14 in place of gear (a 10-period slice at tt took 18,147 Newton iterations against 22,814 with gear at trtol 14 and 28,108 with gear at trtol 7). In a clean-clone trial of the whole sign-off (12:09 to 12:49 UTC on 2026-12-25), the tones, agreement and supply runs passed with every gain at the corners and the agreement to the last printed digit of gear at trtol 14, the mismatch samples' 20 kHz gains within 0.0013 dB, and the supply current within 0.01 uA. The startup run stopped with "timestep too small" at the node iref 2.4 to 4.7 us into the supply ramp at tt, ss_cold and ff_cold, and the row startup gave no figure at those corners. The node iref holds only the reference's 2 pF pin capacitance and its 100 MOhm beside the bias generator's input, and the trapezoidal rule does not damp what rings there, where gear does. That cause is likely but was not traced further: gear at trtol 14 passed on the same ramp at every corner (the trial of 11:17 UTC).
 
-The startup bench keeps gear, at trtol 14, and the tones, agreement and supply benches, which start from the running state with the supply up, use the trapezoidal rule at trtol 14.
+The startup bench keeps gear, at trtol 14, and the tones, agreement and supply benches, which start from the running state with the supply up, use the trapezoidal rule at trtol 14. Since the third attempt on the sign-off's time, the tones, agreement and supply benches run at trtol 20. The startup bench stays at trtol 14: at trtol 20, gear stopped on the same ramp at ff_cold, with "timestep too small" at iref 2.42 us into the run, in the clean-clone trial of 325d300 (doc/simulation_time.rst section 9), while it passed at tt and ss_cold; at trtol 14 it passed at all four corners with the transistors of ota_fc merged (runs of 15:31 to 15:34 UTC on 2026-12-25), with the same settling times to the last printed digit. In the same trial the clocked deck of integ1 in the loops bench and in the agreement bench's model, by the trapezoidal rule at trtol 20 from the running state, stopped at ff_cold with "timestep too small" at iref 21.9 us into the run, well after any ramp, so the node rings under the trapezoidal rule without a supply ramp too; those decks use gear (doc/notes/loops.md section 3).

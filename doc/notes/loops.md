@@ -61,6 +61,10 @@ The mismatch samples start further from their end value, as each sample's offset
 
 The figures did not move. Against the 48-period ramp runs of a pristine copy of cc9f700 at the same corner (loops and model at tt from 07:07 UTC, at ss_cold from 07:21 UTC, loops at ff_cold and ss_hot from 07:33 UTC), every phase margin agreed within 0.0002 deg, every crossover within 0.0002 MHz and iq_int3_ua within 0.0001 uA. ocm moved by at most 0.04 mV and sense by at most 0.09 mV, both at integ2. The model bench's figures, noise_uvrms and the gains among them, agreed to the last printed digit but for 0.0001 in noise_int1_uvrms and fc_int1_p1_mhz at ss_cold. The loops bench took 110 s at tt and 107 s at ss_cold against 214 s and 283 s, and the model bench 124 s and 114 s against 204 s and 276 s, on a machine shared with other work.
 
+The clocked run integrates by gear at trtol 20, where it used ngspice's own trtol of 7. It reads only a settled state, to a fraction of a millivolt, and the clocked decks had become the largest part of the loops and model benches (44.6, 32.0 and 47.6 s of integ1, integ2 and integ3 at tt and 125 C against under 12 s for every other deck, run one at a time from about 14:30 UTC on 2026-12-25). The 16-period clocked deck of integ3 from that model run took these Newton iterations and CPU times, four at once on a machine that eight other runs shared (14:34 to 14:36 UTC), and moved every sampled state by at most the figure given against gear at trtol 7: gear at trtol 7, 47,414 and 56.6 s; gear at trtol 14, 38,828, 43.8 s and 0.026 mV; gear at trtol 20, 35,639, 42.2 s and 0.058 mV; the trapezoidal rule at trtol 20, 28,616, 34.1 s and 0.194 mV.
+
+The trapezoidal rule was tried first. At tt and ss_cold it left every figure of the loops and model benches where gear at trtol 7 put them (phase margins within 0.001 deg, ocm within 0.061 mV), but in the clean-clone trial of 325d300 (doc/simulation_time.rst section 9) the clocked deck of integ1 stopped at ff_cold, in the loops bench and in the agreement bench's model at -40 C, with "timestep too small" at iref 21.9 us into the run, and those rows gave no figure (doc/notes/filter.md section 17). Gear at trtol 20 was then run in a copy of the change (`signoff sim signoff/morel_ladder.toml BENCH --corner C`, 15:31 to 15:39 UTC on 2026-12-25): the loops bench at all four corners, the model bench at all four corners, the agreement bench at ff_cold and the loops bench with `--samples 8` at ss_cold and ff_cold. Every run passed every check of the table below. Against gear at trtol 7 in a copy of commit deb3b46 (14:54 to 14:58 UTC), at tt and ss_cold, every phase margin agreed within 0.001 deg, every crossover within 0.001 MHz, iq_int3_ua within 0.001 uA and ocm within 0.015 mV, and the model bench's figures to the last printed digit. The mismatch samples read pm_int3_dm_deg from 78.41 to 79.29 deg at ss_cold, as above, and from 76.05 to 76.98 deg at ff_cold. The loops bench took 142.7 and 141.6 s of CPU at tt and ss_cold at trtol 7 and 92.3 and 94.6 s at trtol 20, the model bench 160.3 and 138.0 s at trtol 7 and 130.0 and 127.5 s at trtol 20.
+
 The checks below make a case fail, with no figure printed.
 
 | Check | Limit |
