@@ -171,12 +171,12 @@ The second landing was read again with a clean-clone sign-off and whole-filter r
      - The overload bench ramps the supply and starts the 1.3 V overload at t = 0, so the running filter sees about 55 us of it, and at ff_cold the input tops out at 2.95 V, 0.65 V below the 3.6 V rail.
      - moderate
      - The overload is applied to the running filter: one 20 kHz cycle with each input from 50 mV to vdd - 50 mV about vdd/2 in opposite phases, then a 20 kHz tone, whose gain is held within 0.05 dB of the ideal ladder of the netlist. The run prints the input's distance from each rail and the largest move of vcm, vbcm and vbn at the sampling instants. It first moved into the startup run after 75 us of idle, beyond the slowest start-up of 47.7 us at ss_cold. Since the second attempt on the sign-off's time it follows the 148-period tones window of the tones run at each corner, once that window's settling checks have passed (doc/notes/filter.md section 16).
-     - The row overload_recovery at every corner, from the startup run, in the clean-clone CI run of 47b073c (02:20 to 03:04 UTC on 2026-12-25), which read 0.0024 to 0.0034 dB, inputs 50 mV from each rail, and vcm moving at most 11.0 mV (ss_cold). Since then the rows overload_recovery_time and overload_recovery at every corner, from the tones run (measure/overload.py), in the clean-clone CI run of d55f5bb (13:04 to 13:38 UTC on 2026-12-25), which read 83 to 85 periods and 0.0023 to 0.0031 dB, inputs 50 mV from each rail, and vcm moving at most 11.0 mV (ss_cold).
+     - The row overload_recovery at every corner, from the startup run, in the clean-clone CI run of 47b073c (02:20 to 03:04 UTC on 2026-12-25), which read 0.0024 to 0.0034 dB, inputs 50 mV from each rail, and vcm moving at most 11.0 mV (ss_cold). Since then the rows overload_recovery_time and overload_recovery at every corner, from the tones run (measure/overload.py), in the clean-clone CI runs of d55f5bb (13:04 to 13:38 UTC on 2026-12-25) and ae8aae2 (15:39 to 16:09 UTC), which read 83 to 85 periods and 0.0023 to 0.0031 dB, inputs 50 mV from each rail, and vcm moving at most 11.0 and 11.1 mV (ss_cold).
    * - M7
      - The clean-clone CI run took 106.8 minutes on eight cores, with 33 whole-filter transients, eight of them copies of a tones run, each starting with 40 to 50 us of supply ramp.
      - serious
-     - Every whole-filter bench but startup starts from the running state (doc/notes/filter.md section 6), the overload and agreement benches run no tones transient of their own, each window is as short as its fit allows, and the ADC's reset shares its edges with the clock. The second attempt moved the overload into the tones run, which starts first, cut the time points of the tones, agreement, supply and startup benches with the truncation tolerance and the integration rule, and runs the drawn integrator's sign-off beside the filter's. doc/simulation_time.rst holds the profile before and after each attempt.
-     - The clean-clone CI runs of 47b073c and bc4a868, 44.0 and 46.9 minutes with every row, corner, sample and fault of before, and of d55f5bb, 34.2 minutes, the second attempt, with the overload in the tones run, the trapezoidal rule at trtol 14 in the tones, agreement and supply benches and the drawn integrator signed off beside the filter (doc/simulation_time.rst section 8). The item ci_time stays in signoff/pending while the 30-minute aim is missed.
+     - Every whole-filter bench but startup starts from the running state (doc/notes/filter.md section 6), the overload and agreement benches run no tones transient of their own, each window is as short as its fit allows, and the ADC's reset shares its edges with the clock. The second attempt moved the overload into the tones run, which starts first, cut the time points of the tones, agreement, supply and startup benches with the truncation tolerance and the integration rule, and runs the drawn integrator's sign-off beside the filter's. The third simulates the unit transistors of ota_fc merged at the corners, loosens the truncation tolerance of every whole-filter bench but startup and of the clocked decks of the loops and model benches, and keeps each setting that the figures allow. doc/simulation_time.rst holds the profile before and after each attempt.
+     - The clean-clone CI runs of 47b073c and bc4a868, 44.0 and 46.9 minutes with every row, corner, sample and fault of before, and of d55f5bb, 34.2 minutes, the second attempt, with the overload in the tones run, the trapezoidal rule at trtol 14 in the tones, agreement and supply benches and the drawn integrator signed off beside the filter (doc/simulation_time.rst section 8), and of ae8aae2, 29.97 minutes, the third attempt, which meets the 30-minute aim by 2 s with SIGNOFF PASS on both configurations (doc/simulation_time.rst section 9). The item ci_time has left signoff/pending.
 
 5 Review of the third landing
 =============================

@@ -412,6 +412,12 @@ The table lists the whole sign-off runs made so far, each on this machine's eigh
    * - `bash .ci/run` in a clean clone of d55f5bb with an empty HOME, 13:04 to 13:38 UTC on 2026-12-25
      - 34.2 min (2054 s)
      - alone on the machine, with the changes of section 8; verdict SIGNOFF PASS on both configurations
+   * - trial: `bash .ci/run` in a clean clone of 325d300 with an empty HOME, 15:02 to 15:28 UTC on 2026-12-25
+     - 26.3 min (1579 s)
+     - alone on the machine, with the changes of section 9 and the clocked decks by the trapezoidal rule; verdict SIGNOFF FAIL, because the startup run and the clocked deck of integ1 stopped at ff_cold (section 9.4)
+   * - `bash .ci/run` in a clean clone of ae8aae2 with an empty HOME, 15:39 to 16:09 UTC on 2026-12-25
+     - 29.97 min (1798 s)
+     - alone on the machine, with the changes of section 9; verdict SIGNOFF PASS on both configurations
 
 6 Model and loops benches
 =========================
@@ -979,7 +985,8 @@ Each lever was first run on a 10-period slice at tt from the running state (the 
 - **The ADC's own breakpoints.** B sources copied the filter's phases onto the ADC's switches (track as the lower of p1 and the clock, so that it still opens as the clock falls, and reset as p2), so that the ADC's pulses set no breakpoints of their own. That removed 4% of the time points but no Newton iterations: the switches then move on the filter's own edges, which already take the small steps. It was not kept, and the ADC keeps its pulse sources.
 - **Identical transistors in parallel.** The unit sources of ota_fc (six in its tail and four in each PMOS source) and a pair in the bias generator are identical devices on the same nets. At a corner, measure/running.py and measure/startup.py hand ngspice a copy of the cells in which each such set is one device with m (measure/parallel.py), which the kit's subcircuit passes to the model as its multiplier: 23 of about 310 devices fewer, the same circuit to the simulator (measure/test_parallel.py compares six unit sources with their merged line in ngspice, in current and in AC admittance). A mismatch sample simulates every device, since each draws its own mismatch. Three slices of each, side by side (14:31 UTC), took 30.20 to 31.09 s and 28.04 to 29.95 s of transient time, 5.8% less on average, with the iterations within 0.3%.
 - **trtol.** The tones, agreement and supply benches read gains and a current, and trtol 20 cut the slice's iterations by 12% against trtol 14. The hd3 bench keeps gear, and trtol 10 cut its slice's iterations by 10%; section 9.2 holds it against the convergence run.
-- **The clocked decks of the loops and model benches** took about three quarters of those benches' CPU time, and each agreement run and the model fault run the model again. By the trapezoidal rule at trtol 20 the clocked deck of integ3 took 40% fewer iterations than gear at trtol 7, and moved no sampled state by more than 0.2 mV (doc/notes/loops.md section 3).
+- **The clocked decks of the loops and model benches** took about three quarters of those benches' CPU time, and each agreement run and the model fault run the model again. Gear at trtol 20 took 25% fewer iterations than gear at trtol 7 in the clocked deck of integ3 and moved no sampled state by more than 0.06 mV, and the trapezoidal rule at trtol 20 40% fewer with 0.2 mV, but the trapezoidal rule stopped at ff_cold in the trial of section 9.4, so the clocked decks use gear at trtol 20 (doc/notes/loops.md section 3). The loops bench took 92 to 97 s of CPU at the four corners against 142 s at trtol 7, and the model bench 115 to 130 s against 138 to 160 s.
+- **The startup bench** was tried at trtol 20. Gear stopped on the supply ramp at ff_cold in the same trial (doc/notes/filter.md section 17), so it stays at trtol 14.
 
 9.2 hd3 against the convergence run
 -----------------------------------
@@ -1021,3 +1028,176 @@ The hd3 bench was run at tt and ss_cold with the merged transistors at trtol 7 a
      - 0.84 dB (ss_cold, output)
 
 trtol 10 holds every figure within the 1 dB of DR9, where trtol 14 came to 1.03 dB (section 8.2), and moves none by more than 0.54 dB from the sign-off's figures before. The hd3 run at trtol 10 took 769 and 791 s of CPU at tt and ss_cold against 869 and 868 s at trtol 7, both merged. The merged transistors alone moved HD3 by at most 0.14 dB, which is the size of the simulator's own spread at this level (section 3).
+
+9.3 Figures before and after
+----------------------------
+
+The before figures are those of the clean-clone CI run of d55f5bb (section 8.5) and the after figures those of the clean-clone CI run of ae8aae2 (section 9.4). The tolerances are those of section 3, with 1 degree for phase margins and 1% for noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss_cold before
+     - ss_cold after
+     - Within tolerance
+   * - tones.gain_5k_db
+     - 0.0029
+     - 0.0029
+     - 0.0024
+     - 0.0024
+     - yes
+   * - tones.gain_20k_db
+     - -3.0112
+     - -3.0112
+     - -3.0111
+     - -3.0111
+     - yes
+   * - tones.atten_40k_db
+     - 18.054
+     - 18.054
+     - 18.053
+     - 18.053
+     - yes
+   * - tones.gain_20k_db, 8 mismatch samples at tt
+     - -3.0154 to -3.0058
+     - -3.0159 to -3.0060
+     -
+     -
+     - yes; samples 1 and 2 run with the same header at trtol 14 and 20 read -3.0117 and -3.0130 against -3.0118 and -3.0129 (14:55 to 14:58 UTC)
+   * - hd3.hd3_dbc, hd3.hd3_v2_dbc
+     - -105.01, -100.89
+     - -105.18, -100.96
+     - -101.79, -110.45
+     - -102.06, -109.91
+     - yes, within 0.54 dB, and within 0.84 dB of the convergence run (section 9.2)
+   * - supply.idd_ua
+     - 256.82
+     - 256.85
+     - not run
+     - not run
+     - yes
+   * - startup.settle_us
+     - 41.401
+     - 41.401
+     - 47.651
+     - 47.651
+     - yes
+   * - agreement.gain_20k_delta_db
+     - 0.0014
+     - 0.0014
+     - 0.0012
+     - 0.0012
+     - yes
+   * - tones.recovery_periods
+     - 84
+     - 84
+     - 83
+     - 83
+     - yes
+   * - tones.recovery_gain_delta_db
+     - 0.0026
+     - 0.0026
+     - 0.0025
+     - 0.0025
+     - yes
+   * - vcm, vbcm and vbn steps from the overload's start
+     - 5.71, 3.06, 0.19 mV
+     - 5.71, 3.06, 0.19 mV
+     - 11.04, 2.78, 0.25 mV
+     - 11.06, 2.79, 0.25 mV
+     - recorded
+   * - every phase margin and crossover of loops, iq_int3_ua, model noise and gains
+     -
+     -
+     -
+     -
+     - yes; at tt and ss_cold in the runs of doc/notes/loops.md section 3 within 0.001 deg, 0.001 MHz and 0.001 uA, and the model's figures to the last printed digit; in the CI run the worst phase margins moved by at most 0.001 deg (pm_int2_cm at ff_cold, 84.512 to 84.511 deg) and noise_uvrms not at all (84.357 uVrms at ff_cold)
+
+At ss_hot and ff_cold, where part 5 of the issue asks for no record and DR9 has no convergence run, HD3 moved from -114.27 to -113.13 dBc at the output and from -104.34 to -103.95 dBc at V2 at ss_hot, and from -108.09 to -108.36 and -102.55 to -103.09 dBc at ff_cold. The move of 1.14 dB at ss_hot exceeds DR9's 1 dB. The figure lies 47 dB inside the limit and is not the worst corner, and windows of one run read HD3 over a spread of several dB at that level (section 3), but it is recorded here as it is. Every other row of the specification table reads, in its worst, least and greatest figures, as in the CI run of d55f5bb to its last printed digit, but for supply.idd_ua (256.82 to 256.85 uA), the class-AB quiescent current (58.659 to 58.658 uA at its greatest) and pm_int2_cm (84.512 to 84.511 deg at its worst). The reference steps after the overload at ss_hot and ff_cold, which the README of d55f5bb gives to 0.1 mV for vcm and vbcm and 0.01 mV for vbn, moved by at most one in that last digit (vbn 0.26 to 0.27 mV at ss_hot and 0.23 to 0.22 mV at ff_cold).
+
+9.4 The sign-off run
+--------------------
+
+A first clean-clone trial of commit 325d300, with the clocked decks by the trapezoidal rule at trtol 20 and the startup bench by gear at trtol 20 (15:02 to 15:28 UTC on 2026-12-25, 26.3 minutes), ended SIGNOFF FAIL: at ff_cold the startup run stopped on its supply ramp, and the clocked deck of integ1 in the loops bench and in the agreement bench's model stopped 21.9 us into the run, each with "timestep too small" at iref, so the rows startup, model_agreement and the eight rows of the loops bench gave no figure at ff_cold (doc/notes/filter.md section 17). Of the 94 figures that the trial gave, 82 read as in the run below to the last printed digit, and the other 12, phase margins of the class-AB mismatch samples and the model's noise at tt, within 0.0011 deg and 0.0002 uVrms. Commit ae8aae2 runs the clocked decks by gear at trtol 20 and keeps the startup bench at trtol 14, each run first at all four corners (doc/notes/loops.md section 3).
+
+The clean-clone CI run of ae8aae2 (`bash .ci/run` with ../shared beside it, an empty HOME and CI=true, alone on the machine) ran from 15:39:18 to 16:09:16 UTC on 2026-12-25, 29.97 minutes (1798 s), and ended SIGNOFF PASS on both configurations. The build and the unit tests took 42 s, the filter's rows 1605 s (15:40:00 to 16:06:45), beside which the drawn integrator's sign-off ran, and the three planted faults 153 s, against 192 s before, because the model fault's four model runs are shorter. The rows are work-bound as before: 212.6 run-minutes over eight cores is 26.6 minutes. The table gives each bench from the sign-off's own logs (ngspice's rusage in each run.log and the files' times), against the CI run of d55f5bb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Time points, all runs
+     - Newton iterations, all runs
+     - Run-minutes, d55f5bb
+     - Run-minutes, ae8aae2
+   * - tones
+     - 4 corners, 8 samples
+     - 679,491 (789,943)
+     - 2,619,789 (2,946,022)
+     - 106.3
+     - 95.8
+   * - hd3
+     - 4
+     - 484,074 (538,144)
+     - 1,682,930 (1,844,838)
+     - 67.4
+     - 57.6
+   * - agreement, with its model
+     - 4
+     - 86,715 (100,616)
+     - 333,905 (375,160)
+     - 18.7
+     - 14.6
+   * - supply
+     - 1
+     - 22,625 (27,181)
+     - 88,298 (100,518)
+     - 3.8
+     - 2.9
+   * - startup
+     - 4
+     - 99,102 (99,037)
+     - 350,407 (350,230)
+     - 14.0
+     - 12.5
+   * - model
+     - 4
+     -
+     -
+     - 7.9
+     - 7.0
+   * - loops
+     - 20
+     -
+     -
+     - 21.5
+     - 19.4
+   * - block benches
+     - 24
+     -
+     -
+     - 2.3
+     - 2.8
+   * - all of these
+     -
+     -
+     -
+     - 241.9
+     - 212.6
+
+The tones runs took 2.19 ms a Newton iteration against 2.17 ms in the run of d55f5bb, with 7% fewer devices at the corners, so the machine ran about as fast at this hour as at 13:04, or slightly slower; the same work has taken up to a quarter less time at other hours (section 8.5). The run met the 30-minute aim by 2 s, so a run at a slower hour can miss it: the margin is the machine's, not the design's.
+
+The 30-minute aim of the specification is met, and ci_time has left signoff/pending with this run as its record. This was the third recorded attempt (the first 44.0 minutes, section 4; the second 34.2 minutes, section 8.5).
+
+The same sign-off on two cores would take the 212.6 run-minutes of rows, the faults (four model runs of two processes each and two block benches, about 10 core-minutes), the drawn integrator's sign-off (about 16 core-minutes) and the build and unit tests (about 2), about 241 core-minutes, so about 120 minutes on two cores, at CI's limit of 120 minutes.
+
+9.5 Levers left
+---------------
+
+- The 20 settle periods of every window but startup's, 420 of the 2,608 periods of the whole-filter runs, once each CMFB's reference sits at its OTA's balance point (review finding M2 of the next issue).
+- The hd3 runs at a looser tolerance, once a mended design passes the convergence run of DR9 at it.
+- The loops and model decks with the unit transistors merged, as the whole-filter runs now are.

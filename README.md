@@ -15,33 +15,33 @@ morel-ladder is a fully differential third-order switched-capacitor Butterworth 
 
 ## 1 Results
 
-The table is the specification table of the clean-clone CI run of commit d55f5bb (`bash .ci/run` with ../shared beside it, an empty HOME and CI=true, alone on the machine's eight cores, from 13:04 to 13:38 UTC on 2026-12-25, 34.2 minutes, verdict SIGNOFF PASS on both configurations), as `signoff run signoff/morel_ladder.toml` wrote it into build/signoff/morel_ladder/spec/table.md. Every whole-filter bench simulates the extracted integ3 and the model takes its capacitors from it (the cell list of signoff/morel_ladder.toml), while the other blocks are simulated from their schematics, and the status column of sign-off says "on the schematic" for every row all the same. The rows marked (model) are estimates of the model. Rows that are not met stand in signoff/pending, which CI prints after both verdicts, and a stretch row is printed and gates nothing. The datasheet is doc/datasheet.md.
+The table is the specification table of the clean-clone CI run of commit ae8aae2 (`bash .ci/run` with ../shared beside it, an empty HOME and CI=true, alone on the machine's eight cores, from 15:39 to 16:09 UTC on 2026-12-25, 29.97 minutes, verdict SIGNOFF PASS on both configurations), as `signoff run signoff/morel_ladder.toml` wrote it into build/signoff/morel_ladder/spec/table.md. Every whole-filter bench simulates the extracted integ3 and the model takes its capacitors from it (the cell list of signoff/morel_ladder.toml), while the other blocks are simulated from their schematics, and the status column of sign-off says "on the schematic" for every row all the same. The rows marked (model) are estimates of the model. Rows that are not met stand in signoff/pending, which CI prints after both verdicts, and a stretch row is printed and gates nothing. The datasheet is doc/datasheet.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Gain at 20.0 kHz, typical corner alone (transistors) | at least -3.25, at most -2.75 | -3.0112 | dB | tt | -3.0112 | -3.0112 | met on the schematic |
 | Gain at 20.0 kHz, corner within 2% (transistors, extracted core) | at least -3.25, at most -2.75 | -3.0117 | dB | ff_cold | -3.0117 | -3.011 | met on the schematic |
-| Gain at 20.0 kHz over mismatch samples (transistors) | at least -3.25, at most -2.75 | -3.0154 | dB | tt sample 4 | -3.0154 | -3.0058 | met on the schematic |
+| Gain at 20.0 kHz over mismatch samples (transistors) | at least -3.25, at most -2.75 | -3.0159 | dB | tt sample 4 | -3.0159 | -3.006 | met on the schematic |
 | Gain at 5 kHz (transistors) | at least -0.15, at most 0.15 | 0.0031 | dB | ss_hot | 0.0024 | 0.0031 | met on the schematic |
 | Attenuation at 40 kHz (transistors) | at least 17 | 18.053 | dB | ss_cold | 18.053 | 18.055 | met on the schematic |
-| HD3, 10 kHz tone at 2 Vpp differential (transistors, extracted core) | at most -66 | -101.79 | dBc | ss_cold | -114.27 | -101.79 | met on the schematic |
-| HD3, 10 kHz tone at 2 Vpp differential, stretch (transistors) | at most -80 | -101.79 | dBc | ss_cold | -114.27 | -101.79 | met on the schematic (stretch) |
+| HD3, 10 kHz tone at 2 Vpp differential (transistors, extracted core) | at most -66 | -102.06 | dBc | ss_cold | -113.13 | -102.06 | met on the schematic |
+| HD3, 10 kHz tone at 2 Vpp differential, stretch (transistors) | at most -80 | -102.06 | dBc | ss_cold | -113.13 | -102.06 | met on the schematic (stretch) |
 | Model against transistors, gain at 20.0 kHz (model and transistors) | at most 0.13 | 0.0019 | dB | ff_cold | 0.0009 | 0.0019 | met on the schematic |
-| Supply current, clocked and idle, 3.3 V and 27 C (transistors) | at most 300 | 256.82 | uA | tt | 256.82 | 256.82 | met on the schematic |
+| Supply current, clocked and idle, 3.3 V and 27 C (transistors) | at most 300 | 256.85 | uA | tt | 256.85 | 256.85 | met on the schematic |
 | Settling after power-up: output CM within 20 mV of vcm, differential within 10 mV of zero (transistors) | at most 200 | 47.651 | us | ss_cold | 39.839 | 47.651 | met on the schematic |
 | In-band output noise to 20 kHz at 125 C, estimate (model) | at most 90 | 84.357 | uVrms | ff_cold temp=125 | 81.931 | 84.357 | met on the schematic |
 | In-band output noise to 20 kHz at 125 C, stretch, estimate (model) | at most 50 | 84.357 | uVrms | ff_cold temp=125 | 81.931 | 84.357 | missed on the schematic (stretch) |
 | Phase margin, first integrator, differential loop (transistors) | at least 55 | 82.859 | deg | ff_cold | 82.859 | 90.722 | met on the schematic |
 | Phase margin, first integrator, common-mode loop (transistors) | at least 55 | 90.692 | deg | ff_cold | 90.692 | 93.814 | met on the schematic |
 | Phase margin, second integrator, differential loop (transistors) | at least 55 | 66.17 | deg | ff_cold | 66.17 | 70.3 | met on the schematic |
-| Phase margin, second integrator, common-mode loop (transistors) | at least 55 | 84.512 | deg | ff_cold | 84.512 | 86.547 | met on the schematic |
+| Phase margin, second integrator, common-mode loop (transistors) | at least 55 | 84.511 | deg | ff_cold | 84.511 | 86.548 | met on the schematic |
 | Phase margin, class-AB integrator, differential loop (transistors) | at least 55 | 74.788 | deg | ss_hot | 74.788 | 78.874 | met on the schematic |
 | Phase margin, class-AB integrator, common-mode loop (transistors) | at least 55 | 72.161 | deg | ff_cold | 72.161 | 76.031 | met on the schematic |
 | Phase margin, class-AB integrator, differential loop, mismatch samples at both cold corners (transistors) | at least 55 | 76.05 | deg | ff_cold sample 4 | 76.05 | 79.288 | met on the schematic |
 | Periods from the end of one 20 kHz cycle with each input from 50 mV to vdd - 50 mV about vdd/2, applied to the running filter after the tones window, until the differential output stays within 1 mV of the ideal ladder's steady response to the 20 kHz tone after it; the ideal ladder rings down from rail-to-rail states at 3.6 V in 91 periods, and the margin is 16 (transistors, extracted core) | at most 107 | 85 | periods | ff_cold | 83 | 85 | met on the schematic |
 | Gain at 20.0 kHz over the last 32 of the 115 periods after the same overload, against the ideal ladder of the netlist (transistors, extracted core) | at most 0.05 | 0.0031 | dB | ff_cold | 0.0023 | 0.0031 | met on the schematic |
 | Model gain at 20.0 kHz at 125 C, capacitors from the netlist (model) | at least -3.25, at most -2.75 | -3.0101 | dB | ss_hot temp=125 | -3.0101 | -3.01 | met on the schematic |
-| Class-AB output stage quiescent current, both sides, within 15% of 60 uA (transistors) | at least 51, at most 69 | 55.339 | uA | ss_cold | 55.339 | 58.659 | met on the schematic |
+| Class-AB output stage quiescent current, both sides, within 15% of 60 uA (transistors) | at least 51, at most 69 | 55.339 | uA | ss_cold | 55.339 | 58.658 | met on the schematic |
 | Class-AB integrator, error 770 ns after the p1 kick of the ADC and the z^-1 damping half at 0.5 V, e^-8 of 1 V (transistors) | at most 335 | 1 | uV | ff_cold | 0.1 | 1 | met on the schematic |
 | Folded-cascode OTA, output common mode against cmc, must fall (transistors) | at most 0 | -24.771 | V/V | ss_hot | -33.258 | -24.771 | met on the schematic |
 | Class-AB OTA, output common mode against cmc at 1 kHz about its balance point, must fall (transistors) | at most 0 | -1662.6 | V/V | ss_hot | -3182.2 | -1662.6 | met on the schematic |
@@ -54,12 +54,12 @@ The table gives the third harmonic at the output and at V2 of the same run at ev
 
 | Corner | hd3_dbc, output | hd3_v2_dbc, V2 | Unit |
 |---|---|---|---|
-| tt | -105.01 | -100.89 | dBc |
-| ss_hot | -114.27 | -104.34 | dBc |
-| ss_cold | -101.79 | -110.45 | dBc |
-| ff_cold | -108.09 | -102.55 | dBc |
+| tt | -105.18 | -100.96 | dBc |
+| ss_hot | -113.13 | -103.95 | dBc |
+| ss_cold | -102.06 | -109.91 | dBc |
+| ff_cold | -108.36 | -103.09 | dBc |
 
-The overload rows come from the tones run at each corner: after the tones window, the tones stop, one 20 kHz cycle drives each input from 50 mV to vdd - 50 mV about vdd/2, and a 20 kHz tone of 0.1 V follows. The differential output stayed within 1 mV of the ideal ladder's steady response from 84, 84, 83 and 85 periods after the overload's end at tt, ss_hot, ss_cold and ff_cold, where the ideal ladder itself needs 84, 83, 83 and 85, and over the run's last 32 periods the 20 kHz gain was within 0.0026, 0.0023, 0.0025 and 0.0031 dB of the ideal ladder. From the overload's start to the run's end, vcm moved at most 5.7, 9.5, 11.0 and 9.0 mV at the sampling instants, vbcm 3.1, 2.7, 2.8 and 3.5 mV, and vbn 0.19, 0.26, 0.25 and 0.23 mV at the same four corners. HD3 is read from two periods of 10 kHz with every harmonic in the fit, and windows that open anywhere from period 20 to 96 of one run at ss_cold read it within 0.18 dB at the output and 0.26 dB at V2 (doc/notes/filter.md section 14).
+The overload rows come from the tones run at each corner: after the tones window, the tones stop, one 20 kHz cycle drives each input from 50 mV to vdd - 50 mV about vdd/2, and a 20 kHz tone of 0.1 V follows. The differential output stayed within 1 mV of the ideal ladder's steady response from 84, 84, 83 and 85 periods after the overload's end at tt, ss_hot, ss_cold and ff_cold, where the ideal ladder itself needs 84, 83, 83 and 85, and over the run's last 32 periods the 20 kHz gain was within 0.0026, 0.0023, 0.0025 and 0.0031 dB of the ideal ladder. From the overload's start to the run's end, vcm moved at most 5.7, 9.5, 11.1 and 9.0 mV at the sampling instants, vbcm 3.1, 2.7, 2.8 and 3.5 mV, and vbn 0.19, 0.27, 0.25 and 0.22 mV at the same four corners. HD3 is read from two periods of 10 kHz with every harmonic in the fit, and windows that open anywhere from period 20 to 96 of one run at ss_cold read it within 0.18 dB at the output and 0.26 dB at V2 (doc/notes/filter.md section 14).
 
 The model's own row, model_gain_20k (its 20 kHz gain at 125 C within the specification's window), read -3.0101 to -3.0100 dB at the four corners in model 15:21, and -3.3454 dB at ss_hot with the planted model fault applied by hand (doc/notes/model.md). The noise estimate splits into 54 to 60 uVrms of kT/C, 38 to 40 uVrms of folded OTA thermal noise and 44 to 48 uVrms of OTA flicker noise from 1 Hz, and the model attributes HD3 mostly to OTA2 (-126 dBc at ss with 125 C against -138 dBc for OTA1 and -148 dBc for OTA3). The transistors' HD3 is about 20 dB worse than the model's. The model leaves out the switches' signal-dependent on-resistance and charge injection and the ADC's kick in the hold phase, so it gives only the OTAs' share, and which of the left-out sources sets the transistors' figure has not been traced.
 

@@ -9,10 +9,10 @@ morel-ladder is a fully differential third-order switched-capacitor lowpass filt
 Features:
 
 - 20.0 kHz corner (-3.01 dB), 18 dB of attenuation at 40 kHz, 0 dB passband gain
-- HD3 of -101.8 dBc at worst over the corners at 2 Vpp differential output, 10 kHz (CI 13:04)
-- 257 uA from 3.3 V with the clock running (CI 13:04)
+- HD3 of -102.1 dBc at worst over the corners at 2 Vpp differential output, 10 kHz (CI 15:39)
+- 257 uA from 3.3 V with the clock running (CI 15:39)
 - the last integrator drawn and simulated from its extraction
-- back within 1 mV of its steady response 83 to 85 clock periods after one 20 kHz cycle from 50 mV to vdd - 50 mV on each input, as soon as the ideal ladder (CI 13:04)
+- back within 1 mV of its steady response 83 to 85 clock periods after one 20 kHz cycle from 50 mV to vdd - 50 mV on each input, as soon as the ideal ladder (CI 15:39)
 
 ## 2 Block diagram
 
@@ -60,27 +60,27 @@ The table gives the conditions under which the characteristics of section 5 hold
 
 ## 5 Electrical characteristics
 
-The table gives each row of the specification with its limit, the typical figure at tt and the worst figure over the corners, each with the run that made it and whether it comes from the schematic, the extracted integ3, or the model. "CI 10:00" is the clean-clone sign-off run started at 10:00 UTC on 2026-12-24, whose whole-filter benches with the extracted integ3 had finished when it was stopped. "Sign-off 00:57" is the first complete `signoff run`, which ended at 00:57 UTC on 2026-12-24 with every block from its schematic. "tt runs" are `signoff sim signoff/morel_ladder.toml BENCH --corner tt` from 07:22 to 07:48 UTC on 2026-12-24 with the extracted integ3. "Model 15:21" is the model bench at the four corners with 125 C (`signoff sim`), "CI 15:38" the clean-clone CI run of commit 32f8add started at 15:38 UTC on 2026-12-24, "CI 02:20" the clean-clone CI run of commit 47b073c started at 02:20 UTC on 2026-12-25, whose whole-filter benches start from the running state (doc/notes/filter.md section 6), "CI 08:14" the clean-clone CI run of commit 5e6f645 started at 08:14 UTC on 2026-12-25, with the measurement windows of doc/notes/filter.md sections 13 to 15, and "CI 13:04" the clean-clone CI run of commit d55f5bb started at 13:04 UTC on 2026-12-25, with the overload in the tones run (doc/notes/filter.md section 16).
+The table gives each row of the specification with its limit, the typical figure at tt and the worst figure over the corners, each with the run that made it and whether it comes from the schematic, the extracted integ3, or the model. "CI 10:00" is the clean-clone sign-off run started at 10:00 UTC on 2026-12-24, whose whole-filter benches with the extracted integ3 had finished when it was stopped. "Sign-off 00:57" is the first complete `signoff run`, which ended at 00:57 UTC on 2026-12-24 with every block from its schematic. "tt runs" are `signoff sim signoff/morel_ladder.toml BENCH --corner tt` from 07:22 to 07:48 UTC on 2026-12-24 with the extracted integ3. "Model 15:21" is the model bench at the four corners with 125 C (`signoff sim`), "CI 15:38" the clean-clone CI run of commit 32f8add started at 15:38 UTC on 2026-12-24, "CI 02:20" the clean-clone CI run of commit 47b073c started at 02:20 UTC on 2026-12-25, whose whole-filter benches start from the running state (doc/notes/filter.md section 6), "CI 08:14" the clean-clone CI run of commit 5e6f645 started at 08:14 UTC on 2026-12-25, with the measurement windows of doc/notes/filter.md sections 13 to 15, "CI 13:04" the clean-clone CI run of commit d55f5bb started at 13:04 UTC on 2026-12-25, with the overload in the tones run (doc/notes/filter.md section 16), and "CI 15:39" the clean-clone CI run of commit ae8aae2 started at 15:39 UTC on 2026-12-25, which took 29.97 minutes, with the simulator settings and the merged unit transistors of doc/simulation_time.rst section 9.
 
 | Row | Limit | Typical (tt) | Worst | Source and run |
 |---|---|---|---|---|
-| Gain at 20.0 kHz | -3.25 to -2.75 dB | -3.0112 dB | -3.0117 dB (ff_cold) | extracted; CI 13:04 |
-| Gain at 20.0 kHz, 8 mismatch samples at tt | -3.25 to -2.75 dB | | -3.0154 dB | extracted; CI 13:04 |
-| Gain at 5 kHz | -0.15 to 0.15 dB | 0.003 dB | 0.003 dB (ss_hot) | extracted; CI 13:04 |
-| Attenuation at 40 kHz | at least 17 dB | 18.05 dB | 18.05 dB (ss_cold) | extracted; CI 13:04 |
-| HD3, 10 kHz at 2 Vpp differential output | at most -66 dBc (stretch -80 dBc) | -105.0 dBc | -101.8 dBc (ss_cold) | extracted; CI 13:04 |
+| Gain at 20.0 kHz | -3.25 to -2.75 dB | -3.0112 dB | -3.0117 dB (ff_cold) | extracted; CI 15:39 |
+| Gain at 20.0 kHz, 8 mismatch samples at tt | -3.25 to -2.75 dB | | -3.0159 dB | extracted; CI 15:39 |
+| Gain at 5 kHz | -0.15 to 0.15 dB | 0.003 dB | 0.003 dB (ss_hot) | extracted; CI 15:39 |
+| Attenuation at 40 kHz | at least 17 dB | 18.05 dB | 18.05 dB (ss_cold) | extracted; CI 15:39 |
+| HD3, 10 kHz at 2 Vpp differential output | at most -66 dBc (stretch -80 dBc) | -105.2 dBc | -102.1 dBc (ss_cold) | extracted; CI 15:39 |
 | HD3, 8 mismatch samples at ss_cold and ff_cold | at most -66 dBc | | -99.8 dBc (ss_cold), one ff_cold sample without a figure | extracted; doc/open_runs.rst section 4 |
-| In-band output noise to 20 kHz at 125 C | at most 90 uVrms (stretch 50 uVrms) | 82.7 uVrms | 84.4 uVrms (ff_cold, low MIM) | model, estimate; model 15:21 and CI 13:04 |
-| Model gain at 20.0 kHz against the transistors | at most 0.13 dB | 0.0014 dB | 0.0019 dB (ff_cold) | model and extracted; CI 13:04 |
-| Phase margin, integ1, differential and common mode | at least 55 deg | | 82.9 and 90.7 deg (ff_cold) | loops rebuilt from the schematic; CI 13:04 |
-| Phase margin, integ2, differential and common mode | at least 55 deg | | 66.2 and 84.5 deg (ff_cold) | loops rebuilt from the schematic; CI 13:04 |
-| Phase margin, integ3, differential and common mode | at least 55 deg | 75.8 deg (differential) | 74.8 (ss_hot) and 72.2 deg (ff_cold) | loops with extracted net loads; CI 13:04 |
-| Supply current, 3.3 V, 27 C, clocked | at most 300 uA | 256.8 uA | | extracted; CI 13:04 |
-| Start-up settling from a 10 us supply ramp | at most 200 us | 41.4 us | 47.7 us (ss_cold) | extracted; CI 13:04 |
-| Periods from the end of one 20 kHz cycle with each input from 50 mV to vdd - 50 mV until the output stays within 1 mV of its steady response | at most 107, the ideal ladder's 91 from rail-to-rail states and a margin of 16 | 84 | 85 (ff_cold) | extracted; CI 13:04 |
-| 20 kHz gain over the last 32 of the 115 periods after the same overload | at most 0.05 dB from the ideal ladder | 0.0026 dB | 0.0031 dB (ff_cold) | extracted; CI 13:04 |
+| In-band output noise to 20 kHz at 125 C | at most 90 uVrms (stretch 50 uVrms) | 82.7 uVrms | 84.4 uVrms (ff_cold, low MIM) | model, estimate; CI 15:39 |
+| Model gain at 20.0 kHz against the transistors | at most 0.13 dB | 0.0014 dB | 0.0019 dB (ff_cold) | model and extracted; CI 15:39 |
+| Phase margin, integ1, differential and common mode | at least 55 deg | | 82.9 and 90.7 deg (ff_cold) | loops rebuilt from the schematic; CI 15:39 |
+| Phase margin, integ2, differential and common mode | at least 55 deg | | 66.2 and 84.5 deg (ff_cold) | loops rebuilt from the schematic; CI 15:39 |
+| Phase margin, integ3, differential and common mode | at least 55 deg | 75.8 deg (differential) | 74.8 (ss_hot) and 72.2 deg (ff_cold) | loops with extracted net loads; CI 15:39 |
+| Supply current, 3.3 V, 27 C, clocked | at most 300 uA | 256.9 uA | | extracted; CI 15:39 |
+| Start-up settling from a 10 us supply ramp | at most 200 us | 41.4 us | 47.7 us (ss_cold) | extracted; CI 15:39 |
+| Periods from the end of one 20 kHz cycle with each input from 50 mV to vdd - 50 mV until the output stays within 1 mV of its steady response | at most 107, the ideal ladder's 91 from rail-to-rail states and a margin of 16 | 84 | 85 (ff_cold) | extracted; CI 15:39 |
+| 20 kHz gain over the last 32 of the 115 periods after the same overload | at most 0.05 dB from the ideal ladder | 0.0026 dB | 0.0031 dB (ff_cold) | extracted; CI 15:39 |
 
-Every row above was judged by CI 13:04, which ended SIGNOFF PASS. README.md holds the whole table. The project's own rows on the blocks (clock non-overlap and early lead, switch on-resistance, bias start-up, the cmc polarity of both OTAs, the class-AB settling and quiescent current, and integ3's DC gain against its capacitor ratio) are listed in README.md.
+Every row above was judged by CI 15:39, which ended SIGNOFF PASS. README.md holds the whole table. The project's own rows on the blocks (clock non-overlap and early lead, switch on-resistance, bias start-up, the cmc polarity of both OTAs, the class-AB settling and quiescent current, and integ3's DC gain against its capacitor ratio) are listed in README.md.
 
 ## 6 Typical curves
 
@@ -90,7 +90,7 @@ Frequency response at tt from 13 small tones at once (`make response`, 13:38 UTC
 
 ![Frequency response](response.png)
 
-Output spectrum at tt for a 10 kHz tone at 2 Vpp differential output, one period of 64 samples at the ADC instants (tt runs, hd3, extracted integ3). The bench itself reads HD3 from two periods with every harmonic in its fit, -105.0 dBc at tt in CI 13:04.
+Output spectrum at tt for a 10 kHz tone at 2 Vpp differential output, one period of 64 samples at the ADC instants (tt runs, hd3, extracted integ3). The bench itself reads HD3 from two periods with every harmonic in its fit, -105.0 dBc at tt in CI 15:39.
 
 ![HD3 spectrum](hd3_spectrum.png)
 
@@ -114,9 +114,9 @@ Layout of integ3, 374 x 361 um (layout/integ3.py, picture by layout/plot_integ3.
 
 **Input common mode.** The benches drive the input at 1.65 V common mode through 1 kOhm a side. The input capacitors are switched to vcm, so the input common mode is rejected, but the first integrator's summing nodes move by about 0.4 times the difference between the input common mode and vcm.
 
-**Overload and recovery.** One 20 kHz cycle that drives each input from 50 mV to vdd - 50 mV about vdd/2, in opposite phases, clips the integrators of the running filter; the bench applies it after the tones window of its tones run at each corner. The differential output is back within 1 mV of its steady response to the signal that follows 83 to 85 clock periods after the overload's end over the four corners, the same as the ideal ladder of the drawn capacitors, whose own modes ring down that long from this overload. Over the last 32 of the 115 periods after the overload the 20 kHz gain is within 0.0023 to 0.0031 dB of the ideal ladder. From the overload's start to 115 periods after its end, vcm moves at the sampling instants by up to 5.7 mV at tt and 11.0 mV at ss_cold, vbcm by up to 3.5 mV and vbn by up to 0.26 mV over the four corners (rows overload_recovery_time and overload_recovery, CI 13:04).
+**Overload and recovery.** One 20 kHz cycle that drives each input from 50 mV to vdd - 50 mV about vdd/2, in opposite phases, clips the integrators of the running filter; the bench applies it after the tones window of its tones run at each corner. The differential output is back within 1 mV of its steady response to the signal that follows 83 to 85 clock periods after the overload's end over the four corners, the same as the ideal ladder of the drawn capacitors, whose own modes ring down that long from this overload. Over the last 32 of the 115 periods after the overload the 20 kHz gain is within 0.0023 to 0.0031 dB of the ideal ladder. From the overload's start to 115 periods after its end, vcm moves at the sampling instants by up to 5.7 mV at tt and 11.1 mV at ss_cold, vbcm by up to 3.5 mV and vbn by up to 0.27 mV over the four corners (rows overload_recovery_time and overload_recovery, CI 15:39).
 
-**Start-up.** The filter needs no reset. The common-mode loops start from any state in about 25 clock periods, and the output settles 39.8 to 47.7 us after the supply ramp starts, over the four corners (CI 13:04). A filter that settles later is still read by the startup bench up to 212 us.
+**Start-up.** The filter needs no reset. The common-mode loops start from any state in about 25 clock periods, and the output settles 39.8 to 47.7 us after the supply ramp starts, over the four corners (CI 15:39). A filter that settles later is still read by the startup bench up to 212 us.
 
 ## 8 Not met and not modelled
 
@@ -127,7 +127,6 @@ The table names what is not met, as signoff/pending holds it.
 | HD3 over mismatch at the cold corners | one of 16 samples gave no figure: its output common mode sat 20.9 mV from vcm, beyond the bench's 20 mV window (doc/open_runs.rst section 4) |
 | Loops of integ2 in a mismatch sample | a mismatch sample measures integ3 alone, because the pin of integ2's operating point does not follow the sample (doc/open_runs.rst section 5) |
 | Wide-line spacing in the kit's DRC deck | the deck misses two cases of the wide-line rules on the project's test cases; the project's own rule script stands in on integ3 |
-| CI time | a clean-clone CI run takes 34.2 minutes on eight cores (CI 13:04), against the 30-minute aim |
 | Gain window after the overload | 1 mV at 3 or 7 kHz, neither fitted nor a mode of the ladder, passes the 32-sample window and moves the gain by up to 0.02 dB (doc/notes/filter.md section 16) |
 | Noise, stretch | 84.4 uVrms against the stretch of 50 uVrms; printed, gates nothing |
 
