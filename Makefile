@@ -18,6 +18,13 @@ EXTRACTED := build/extracted/integ3_merged.spice
 HOST_PATH   := $(PATH)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+# Magic, which the extraction starts, exits on signal 11 without HOME, so a
+# missing or unusable HOME becomes build/home.
+ifeq ($(shell test -n "$$HOME" && test -d "$$HOME" && test -w "$$HOME" && echo ok),)
+export HOME := $(CURDIR)/build/home
+$(shell mkdir -p build/home)
+endif
+
 .PHONY: all venv build gmid capacitors layout extracted sim unit signoff test clean slice variant \
         hd3-mismatch crossings response plots
 

@@ -76,7 +76,7 @@ The table lists the two commands that a fresh clone starts with.
 | `make sim` | builds the Python environment, the capacitor arrays, the layout of integ3 and its extraction, then runs the tones bench of the whole filter at the typical corner (no mismatch samples) and prints its gains and its recovery from the overload that follows them |
 | `make test` | what CI runs (`.ci/run`): builds the same and the gm/ID tables, runs the unit tests, then `signoff run` on signoff/morel_ladder.toml with signoff/integ3.toml run beside it, prints both reports, and prints signoff/pending |
 
-The Python environment is a venv in build/venv, installed from requirements.txt with pip, so the first command needs the package index. Every recipe runs the venv's python3, and so do the command benches that signoff starts from make. Each target rebuilds only what is older than its sources, and the venv is installed again when requirements.txt changes. `make CORNER=ss_cold sim` runs another corner, and `make clean` removes build/.
+The Python environment is a venv in build/venv, installed from requirements.txt with pip, so the first command needs the package index. Every recipe runs the venv's python3, and so do the command benches that signoff starts from make. Each target rebuilds only what is older than its sources, and the venv is installed again when requirements.txt changes. `make CORNER=ss_cold sim` runs another corner, and `make clean` removes build/. Without a usable HOME, make sets HOME to build/home, because Magic, which the extraction of integ3 starts, exits on signal 11 without one.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints after both verdicts.
 
