@@ -52,7 +52,7 @@ def statements(lines):
             groups[-1][1].append(line)
         else:
             groups.append([line, [line]])
-    return [(" ".join([group[0], *(code(more)[1:] for more in group[1][1:])]), group[1]) for group in groups]
+    return [(" ".join([code(group[0]), *(code(more)[1:] for more in group[1][1:])]), group[1]) for group in groups]
 
 
 def merge(lines):
@@ -88,4 +88,4 @@ def write(netlist, folder):
     path = Path(folder) / "merged.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(merged) + "\n")
-    return path, len(lines) - len(merged)
+    return path, len(statements(lines)) - len(statements(merged))

@@ -50,10 +50,18 @@ def test_sets_stay_within_their_subcircuit():
 
 
 def test_comments_and_continuations_are_read():
-    lines = ["xa d g s b sg13_hv_nmos w=4u l=2u   $ unit source", "xb d g s b sg13_hv_nmos w=4u", "+ l=2u",
+    lines = ["xa d g s b sg13_hv_nmos w=4u l=2u   $ unit source", "xb d g s b sg13_hv_nmos w=4u $ unit", "+ l=2u",
              "xc d g s b sg13_hv_pmos w=4u", "+ l=2u $ alone"]
     assert parallel.merge(lines) == ["xa d g s b sg13_hv_nmos w=4u l=2u m=2", "xc d g s b sg13_hv_pmos w=4u",
                                      "+ l=2u $ alone"]
+
+
+def test_written_copy_counts_the_devices_saved(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS + "\n")
+    path, saved = parallel.write(netlist, tmp_path / "run")
+    assert saved == 3
+    assert path.read_text().splitlines() == parallel.merge(CELLS.splitlines())
 
 
 @pytest.mark.parametrize("lines", [["xa d g s b sg13_hv_nmos w=4u 2u"], ["+ l=2u", "xa d g s b sg13_hv_nmos w=4u"]])
