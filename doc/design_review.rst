@@ -176,7 +176,7 @@ The second landing was read again with a clean-clone sign-off and whole-filter r
      - The clean-clone CI run took 106.8 minutes on eight cores, with 33 whole-filter transients, eight of them copies of a tones run, each starting with 40 to 50 us of supply ramp.
      - serious
      - Every whole-filter bench but startup starts from the running state (doc/notes/filter.md section 6), the overload and agreement benches run no tones transient of their own, each window is as short as its fit allows, and the ADC's reset shares its edges with the clock. The second attempt moved the overload into the tones run, which starts first, cut the time points of the tones, agreement, supply and startup benches with the truncation tolerance and the integration rule, and runs the drawn integrator's sign-off beside the filter's. The third simulates the unit transistors of ota_fc merged at the corners, loosens the truncation tolerance of every whole-filter bench but startup and of the clocked decks of the loops and model benches, and keeps each setting that the figures allow. doc/simulation_time.rst holds the profile before and after each attempt.
-     - The clean-clone CI runs of 47b073c and bc4a868, 44.0 and 46.9 minutes with every row, corner, sample and fault of before, and of d55f5bb, 34.2 minutes, the second attempt, with the overload in the tones run, the trapezoidal rule at trtol 14 in the tones, agreement and supply benches and the drawn integrator signed off beside the filter (doc/simulation_time.rst section 8), and of ae8aae2, 29.97 minutes, the third attempt, which meets the 30-minute aim by 2 s with SIGNOFF PASS on both configurations (doc/simulation_time.rst section 9). The item ci_time has left signoff/pending.
+     - The clean-clone CI runs of 47b073c and bc4a868, 44.0 and 46.9 minutes with every row, corner, sample and fault of before, and of d55f5bb, 34.2 minutes, the second attempt, with the overload in the tones run, the trapezoidal rule at trtol 14 in the tones, agreement and supply benches and the drawn integrator signed off beside the filter (doc/simulation_time.rst section 8), and of ae8aae2, 29.97 minutes, the third attempt, which meets the 30-minute aim by 2 s with SIGNOFF PASS on both configurations, and of e14693e, 28.7 minutes with the same figures (doc/simulation_time.rst section 9). The item ci_time has left signoff/pending.
 
 5 Review of the third landing
 =============================

@@ -418,6 +418,9 @@ The table lists the whole sign-off runs made so far, each on this machine's eigh
    * - `bash .ci/run` in a clean clone of ae8aae2 with an empty HOME, 15:39 to 16:09 UTC on 2026-12-25
      - 29.97 min (1798 s)
      - alone on the machine, with the changes of section 9; verdict SIGNOFF PASS on both configurations
+   * - `bash .ci/run` in a clean clone of e14693e with an empty HOME, 16:24 to 16:52 UTC on 2026-12-25
+     - 28.7 min (1722 s)
+     - alone on the machine, the same netlists as ae8aae2 and the same figures; verdict SIGNOFF PASS on both configurations
 
 6 Model and loops benches
 =========================
@@ -1191,7 +1194,9 @@ The clean-clone CI run of ae8aae2 (`bash .ci/run` with ../shared beside it, an e
 
 The tones runs took 2.19 ms a Newton iteration against 2.17 ms in the run of d55f5bb, with 7% fewer devices at the corners, so the machine ran about as fast at this hour as at 13:04, or slightly slower; the same work has taken up to a quarter less time at other hours (section 8.5). The run met the 30-minute aim by 2 s, so a run at a slower hour can miss it: the margin is the machine's, not the design's.
 
-The 30-minute aim of the specification is met, and ci_time has left signoff/pending with this run as its record. This was the third recorded attempt (the first 44.0 minutes, section 4; the second 34.2 minutes, section 8.5).
+The clean-clone CI run of e14693e, the last commit of the attempt, which adds records, a HOME for make when the caller has none and a reading of commented device lines, and simulates the same netlists, ran from 16:24:06 to 16:52:48 UTC on 2026-12-25, 28.7 minutes (1722 s), and ended SIGNOFF PASS on both configurations with the same figures to the last digit (values.csv of the two runs compared byte for byte). Its rows took 1518 s and 200.8 run-minutes, for the same time points and iterations, and its faults 160 s.
+
+The 30-minute aim of the specification is met, and ci_time has left signoff/pending with the run of ae8aae2 as its record. This was the third recorded attempt (the first 44.0 minutes, section 4; the second 34.2 minutes, section 8.5).
 
 The same sign-off on two cores would take the 212.6 run-minutes of rows, the faults (four model runs of two processes each and two block benches, about 10 core-minutes), the drawn integrator's sign-off (about 16 core-minutes) and the build and unit tests (about 2), about 241 core-minutes, so about 120 minutes on two cores, at CI's limit of 120 minutes.
 

@@ -15,7 +15,7 @@ morel-ladder is a fully differential third-order switched-capacitor Butterworth 
 
 ## 1 Results
 
-The table is the specification table of the clean-clone CI run of commit ae8aae2 (`bash .ci/run` with ../shared beside it, an empty HOME and CI=true, alone on the machine's eight cores, from 15:39 to 16:09 UTC on 2026-12-25, 29.97 minutes, verdict SIGNOFF PASS on both configurations), as `signoff run signoff/morel_ladder.toml` wrote it into build/signoff/morel_ladder/spec/table.md. Every whole-filter bench simulates the extracted integ3 and the model takes its capacitors from it (the cell list of signoff/morel_ladder.toml), while the other blocks are simulated from their schematics, and the status column of sign-off says "on the schematic" for every row all the same. The rows marked (model) are estimates of the model. Rows that are not met stand in signoff/pending, which CI prints after both verdicts, and a stretch row is printed and gates nothing. The datasheet is doc/datasheet.md.
+The table is the specification table of the clean-clone CI run of commit ae8aae2 (`bash .ci/run` with ../shared beside it, an empty HOME and CI=true, alone on the machine's eight cores, from 15:39 to 16:09 UTC on 2026-12-25, 29.97 minutes, verdict SIGNOFF PASS on both configurations; the run of e14693e, from 16:24 to 16:52 UTC, 28.7 minutes, gave the same table), as `signoff run signoff/morel_ladder.toml` wrote it into build/signoff/morel_ladder/spec/table.md. Every whole-filter bench simulates the extracted integ3 and the model takes its capacitors from it (the cell list of signoff/morel_ladder.toml), while the other blocks are simulated from their schematics, and the status column of sign-off says "on the schematic" for every row all the same. The rows marked (model) are estimates of the model. Rows that are not met stand in signoff/pending, which CI prints after both verdicts, and a stretch row is printed and gates nothing. The datasheet is doc/datasheet.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
