@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from measure import parallel
+from measure import parallel, running
 from measure.loops import Runner
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -86,3 +86,14 @@ def test_merged_devices_are_the_same_circuit_in_ngspice(tmp_path):
         values.append([float(value) for value in re.findall(r"i\(vd\)\)? = (\S+)", text)])
     assert len(values[0]) == 2 and values[0][0] < -1e-5 and values[0][1] > 0
     assert values[1] == pytest.approx(values[0], rel=1e-9)
+
+
+def test_a_corner_run_merges_and_a_mismatch_sample_keeps_every_device(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS + "\n")
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    merged = running.corner_netlist(netlist, tmp_path / "corner")
+    assert merged != netlist and " m=3" in merged.read_text()
+    monkeypatch.setenv("SIGNOFF_SEED", "4")
+    assert running.corner_netlist(netlist, tmp_path / "sample") == netlist
+    assert not (tmp_path / "sample" / "merged.spice").exists()
